@@ -5,13 +5,13 @@ CHIBIQ step ringing
 .include $ROOT/ip/chibiq.spice
 .include $ROOT/benches/drive.spice
 
-* differential input step of 0.8 V inside p1 at 0.83 us, 1 ns edge
-vvin vin 0 pwl(0 0 0.83u 0 0.831u 0.8)
+* differential input step of 0.8 V inside the first p1 after the release, 1 ns edge
+vvin vin 0 pwl(0 0 0.53u 0 0.531u 0.8)
 
-* fit from 0.95 us, 21 samples
+* fit 14 samples from 0.65 us
 .control
 save v(outp) v(outn) v(xdut.p2)
-tran 1n 3.05u
+tran 1n 2.01u
 let vd = v(outp) - v(outn)
 set wr_singlescale
 wrdata ring.txt vd v(xdut.p2)

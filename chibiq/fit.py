@@ -67,7 +67,11 @@ def sample_at_phase_end(time, value, phase, threshold, before=SAMPLE_BEFORE_S, s
 
 
 def fit_pole_pair(samples, fs=FS_HZ):
-    """Fit x[n] = p1 x[n-1] + p2 x[n-2] + k and return f0, Q and the pole."""
+    """Fit x[n] = a1 x[n-1] + a2 x[n-2] + a3 x[n-3] + k and return f0, Q and the pole pair.
+
+    The third, real pole takes up a slow drift under the ringing, such as a common mode
+    still settling after CLR, which a two-pole fit would read as extra damping.
+    """
     x = np.asarray(samples, dtype=float)
     if x.ndim != 1:
         raise FitError("the samples must be one sequence")
@@ -77,17 +81,19 @@ def fit_pole_pair(samples, fs=FS_HZ):
         raise FitError("a sample is not finite")
 
     # solve the prediction with a constant term, so an output offset does not bias the pole
-    rows = np.column_stack([x[1:-1], x[:-2], np.ones(x.size - 2)])
-    target = x[2:]
+    rows = np.column_stack([x[2:-1], x[1:-2], x[:-3], np.ones(x.size - 3)])
+    target = x[3:]
     if np.ptp(x) == 0 or np.linalg.matrix_rank(rows) < 3:
         raise FitError("the record does not ring: it is constant or too regular to fit")
-    (p1, p2, constant), *_ = np.linalg.lstsq(rows, target, rcond=None)
+    (a1, a2, a3, constant), *_ = np.linalg.lstsq(rows, target, rcond=None)
 
-    # find the poles of z^2 - p1 z - p2
-    discriminant = p1 * p1 + 4 * p2
-    if discriminant >= 0:
+    # keep the complex pair of z^3 - a1 z^2 - a2 z - a3
+    roots = np.roots([1.0, -a1, -a2, -a3])
+    pairs = roots[roots.imag > 1e-9 * np.abs(roots)]
+    if pairs.size == 0:
         raise FitError("the record does not oscillate: the fit finds real poles")
-    pole = complex(p1 / 2, math.sqrt(-discriminant) / 2)
+    pole = complex(pairs[np.argmax(np.abs(pairs))])
+    drift = float(np.real(roots[np.argmin(np.abs(roots.imag))]))
     radius = abs(pole)
     if radius >= 1:
         raise FitError(f"the record grows: pole radius {radius:.4f} is not inside the unit circle")
@@ -95,8 +101,8 @@ def fit_pole_pair(samples, fs=FS_HZ):
     angle = math.atan2(pole.imag, pole.real)
     f0 = angle * fs / (2 * math.pi)
     q = angle / (-2 * math.log(radius))
-    offset = constant / (1 - p1 - p2)
-    return {"f0_hz": f0, "q": q, "pole": pole, "offset": offset}
+    offset = constant / (1 - a1 - a2 - a3)
+    return {"f0_hz": f0, "q": q, "pole": pole, "drift_pole": drift, "offset": offset}
 
 
 def fit_record(path, fs=FS_HZ, threshold=0.9, start=0.0, count=None):

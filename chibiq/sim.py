@@ -9,7 +9,8 @@ from chibiq.fit import FitError, fit_record
 
 ROOT = Path(__file__).resolve().parents[1]
 RINGING_DECK = ROOT / "benches" / "ringing.sp"
-RINGING_START_S = 0.95e-6
+RINGING_START_S = 0.65e-6
+RINGING_SAMPLES = 14
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -68,6 +69,6 @@ def measure_f0(code, header, netlist, folder):
     """f0 in Hz from the ringing at one code."""
     run_deck(ringing_deck(header, netlist, code), folder)
     try:
-        return fit_record(Path(folder) / "ring.txt", start=RINGING_START_S)["f0_hz"]
+        return fit_record(Path(folder) / "ring.txt", start=RINGING_START_S, count=RINGING_SAMPLES)["f0_hz"]
     except FitError as error:
         raise SimError(f"code {code}: {error}") from None

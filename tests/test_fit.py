@@ -59,6 +59,35 @@ def test_negative_offset_and_other_frequency():
     assert result["q"] == pytest.approx(19, rel=1e-4)
 
 
+@pytest.mark.parametrize("drift, rate", [(0.02, 0.9), (-0.03, 0.8), (0.01, 0.97)])
+def test_slow_drift_does_not_lower_q(drift, rate):
+    # a common mode still settling after CLR, decaying under the ringing
+    samples = ringing(2.49e6, 20, count=21) + 0.004 + drift * rate ** np.arange(21)
+    result = fit.fit_pole_pair(samples, FS)
+    assert result["f0_hz"] == pytest.approx(2.49e6, rel=1e-6)
+    assert result["q"] == pytest.approx(20, rel=1e-4)
+    assert result["drift_pole"] == pytest.approx(rate, rel=1e-4)
+
+
+def test_drift_case_misread_by_two_poles():
+    # the same record through a prediction without the drift pole reads Q well below 20
+    x = ringing(2.5e6, 20, count=21) + 0.02 * 0.9 ** np.arange(21)
+    rows = np.column_stack([x[1:-1], x[:-2], np.ones(x.size - 2)])
+    (p1, p2, _), *_ = np.linalg.lstsq(rows, x[2:], rcond=None)
+    radius = math.sqrt(-p2)
+    angle = math.acos(p1 / (2 * radius))
+    assert angle / (-2 * math.log(radius)) < 17
+    assert fit.fit_pole_pair(x, FS)["q"] == pytest.approx(20, rel=1e-4)
+
+
+def test_solver_noise_moves_the_fit_little():
+    # 0.2 mV of seeded noise on a 43 mV ringing, about the solver error at the sign-off tolerance
+    noise = np.random.default_rng(7).normal(0, 2e-4, 21)
+    result = fit.fit_pole_pair(ringing(2.5e6, 20, count=21) + noise, FS)
+    assert result["f0_hz"] == pytest.approx(2.5e6, rel=5e-4)
+    assert result["q"] == pytest.approx(20, abs=1.0)
+
+
 def test_truncated_record_fails():
     with pytest.raises(fit.FitError, match="at least 12"):
         fit.fit_pole_pair(ringing(2.5e6, 20, count=11), FS)

@@ -68,6 +68,12 @@ def settling(time, value, phase, complement, threshold, tolerance=TOLERANCE_V, s
     return worst, shortest
 
 
+def worst_margins(results):
+    """Smallest window less settling time of each part, over several integrators' (worst, shortest)."""
+    return {part: min(shortest[part] - worst[part] for worst, shortest in results)
+            for part in ("integrate", "correct")}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Integrator settling against the phase windows.")
     parser.add_argument("record", help="columns: time, v1, v2, p1, p1c, p2, p2c")
@@ -78,11 +84,17 @@ def main(argv=None):
 
     try:
         time, v1, v2, p1, p1c, p2, p2c = load_columns(args.record, 7)
+        results = []
         for name, value, phase, complement in (("int1", v1, p1, p1c), ("int2", v2, p2, p2c)):
             worst, shortest = settling(time, value, phase, complement, args.threshold, args.tolerance, args.start)
+            results.append((worst, shortest))
             for part in ("integrate", "correct"):
                 print(f"{name}_{part}_settle_ns = {worst[part] * 1e9:.3f}")
                 print(f"{name}_{part}_window_ns = {shortest[part] * 1e9:.3f}")
+
+        # report the smaller spare time of the two integrators
+        for part, margin in worst_margins(results).items():
+            print(f"{part}_margin_ns = {margin * 1e9:.3f}")
     except FitError as error:
         print(f"settle: error: {error}", file=sys.stderr)
         return 1

@@ -36,15 +36,34 @@ def header_at(text, temp=None, vdd=None):
     return text
 
 
+def bench_deck(path, header, netlist, params=None):
+    """A plain bench deck with the given header and cells, and its .param lines set."""
+    path = Path(path)
+    title, _, rest = path.read_text().partition("\n")
+    for name, value in (params or {}).items():
+        rest, count = re.subn(rf"^\.param {name}=\S+", f".param {name}={value}", rest, flags=re.M)
+        if count != 1:
+            raise SimError(f"{path}: no '.param {name}=' line to set")
+    rest = rest.replace("$ROOT", str(ROOT))
+    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
+
+
 def ringing_deck(header, netlist, code):
     """The ringing bench at a trim code, with the given header and cells."""
-    body = RINGING_DECK.read_text()
-    title, _, rest = body.partition("\n")
-    rest, count = re.subn(r"^\.param code=\d+", f".param code={int(code)}", rest, flags=re.M)
-    if count != 1:
-        raise SimError(f"{RINGING_DECK}: no '.param code=' line to set")
-    rest = rest.replace("$ROOT", str(ROOT))
-    return f"{title} at code {int(code)}\n.include {header}\n.include {netlist}\n{rest}"
+    return bench_deck(RINGING_DECK, header, netlist, {"code": int(code)})
+
+
+def figures(folder):
+    """The name = number lines that a run printed, as a dict."""
+    found = {}
+    for line in (Path(folder) / "run.log").read_text(errors="replace").splitlines():
+        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return found
 
 
 def run_deck(text, folder):

@@ -61,6 +61,26 @@ def test_start_skips_early_phases():
     assert len(settle.windows(time, p, pc, 0.9, start=150e-9)) == 2
 
 
+def test_worst_margin_either_order():
+    tight = ({"integrate": 27e-9, "correct": 5e-9}, {"integrate": 28e-9, "correct": 18e-9})
+    loose = ({"integrate": 20e-9, "correct": 9e-9}, {"integrate": 28e-9, "correct": 11e-9})
+    for results in ([tight, loose], [loose, tight]):
+        margins = settle.worst_margins(results)
+        assert margins["integrate"] == pytest.approx(1e-9)
+        assert margins["correct"] == pytest.approx(2e-9)
+
+
+def test_margins_printed(tmp_path, capsys):
+    time, value, p, pc = phase_record(3e-9, 1e-9)
+    path = tmp_path / "settle.txt"
+    np.savetxt(path, np.column_stack([time, value, value, p, pc, p, pc]))
+    assert settle.main([str(path)]) == 0
+    out = capsys.readouterr().out
+    integrate = 28.5 - 3 * math.log(0.4 / 1e-3)
+    margin = float(out.split("integrate_margin_ns = ")[1].split()[0])
+    assert margin == pytest.approx(integrate, abs=0.5)
+
+
 def test_record_without_correct_window_fails():
     time, value, p, _ = phase_record(3e-9, 1e-9)
     with pytest.raises(fit.FitError, match="no whole phase"):

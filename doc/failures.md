@@ -49,3 +49,12 @@ After the integrator roles were derived by a function named `role`, the loop ben
 ## KLU solver lost an operating point
 
 The filter transients were switched to the KLU solver, which took about a quarter less CPU and gave f0 within 0.02% of the default solver at three corners. In the whole sign-off run that followed, mismatch sample 11 of the offset bench found no transient operating point (gmin and source stepping both failed), and the trim point at tt, -40 C and 1.62 V no longer rang. The default sparse solver, which passed all 30 offset samples, is back in every deck.
+
+## Ringing f0 moved by a looser time-step control
+
+To cut the CPU of an f0 run, the ringing bench was run at tt with looser time-step control, each against a
+reference at reltol = 1e-5. A maximum step of 2 ns moved f0 by +0.37% and Q by +0.4, trtol = 20 by +0.28%,
+and chgtol = 1e-13 by +0.15%. All three settings run the switched-capacitor charge transfers with too
+little accuracy, and the error is larger than the trim step. The sign-off keeps reltol = 2e-4, a 1 ns maximum step
+and the default truncation settings, which agree with the reference within 0.0007% in f0 and 0.001 in
+Q. The CPU was cut instead by a shorter record (14 samples, with the step 30 ns after the clear).

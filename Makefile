@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/chibiq.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test signoff check blocks trimrange clean
+.PHONY: sim test signoff check blocks crossings trimrange layout layout-plot clean
 
 # simulate the filter at tt and print f0, Q and gain
 sim:
@@ -16,7 +16,7 @@ test:
 	$(PYTHON) -m pytest -q
 
 # run every sign-off configuration whole; only SIGNOFF PASS is signed off
-signoff:
+signoff: layout
 	@set -e; for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    /usr/bin/time -f "signoff: $$config took %e s wall, %U s user, %S s system" signoff run $$config; \
@@ -31,8 +31,26 @@ blocks:
 	    signoff sim $(CONFIG) $$bench --corner $$corner --out build/signoff/blocks.$$bench.$$corner | head -n 1; \
 	done; done
 
+# run each block's bench once at the crossing corners, outside CI
+crossings:
+	signoff sim benches/crossings.toml clkgen ota_ac ota_cm bias_dc startup tgate trimcap release --out build/crossings
+
 trimrange:
 	signoff sim $(CONFIG) trimrange --corner tt
+
+# draw the int1 slice into build/integ1/integ1.gds
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/integ1.tcl < /dev/null > build/integ1.log 2>&1 || (tail -20 build/integ1.log; exit 1)
+	@grep "^integ1:" build/integ1.log
+	signoff extract signoff/integ1.toml -D merged= integ1
+	$(PYTHON) layout/merge_parallel.py build/extracted/integ1.spice build/extracted/integ1_merged.spice
+
+# render the int1 slice to doc/integ1_layout.png
+PYTHON_EXE ?= $(PYTHON)
+layout-plot: layout
+	$(PYTHON_EXE) doc/layout_plot.py build/integ1/integ1.gds doc/integ1_layout.png
 
 clean:
 	rm -rf build spec

@@ -27,8 +27,8 @@ cp2c p2c 0 1p
 cp2cb p2cb 0 1p
 
 .control
-echo "clkgen: five clock periods"
-tran 10p 510n 0 20p
+echo "clkgen: ten clock periods"
+tran 10p 1060n 0 20p
 
 * set the thresholds from the supply
 let vtop = v(vdd)[0]
@@ -39,20 +39,20 @@ set vm = "$&vmid"
 set v10 = "$&vten"
 set v90 = "$&vninety"
 
-* skip three periods, then take phase 1 from the clock rise at 305 ns
+* skip nine periods, then take phase 1 from the clock rise at 905 ns
 * Every helper measurement is sent to /dev/null so that only the figures
 * below appear as name = number lines.
 echo "clkgen: phase timing"
-meas tran p2_fall when v(p2)=$vm fall=1 td=300n > /dev/null
-meas tran p1_rise when v(p1)=$vm rise=1 td=300n > /dev/null
-meas tran p1e_fall when v(p1e)=$vm fall=1 td=300n > /dev/null
-meas tran p1_fall when v(p1)=$vm fall=1 td=300n > /dev/null
-meas tran p2_rise when v(p2)=$vm rise=1 td=300n > /dev/null
-meas tran p1c_fall when v(p1c)=$vm fall=1 td=300n > /dev/null
-meas tran p1k_rise when v(p1k)=$vm rise=1 td=300n > /dev/null
-meas tran p1k_fall when v(p1k)=$vm fall=1 td=300n > /dev/null
+meas tran p2_fall when v(p2)=$vm fall=1 td=900n > /dev/null
+meas tran p1_rise when v(p1)=$vm rise=1 td=900n > /dev/null
+meas tran p1e_fall when v(p1e)=$vm fall=1 td=900n > /dev/null
+meas tran p1_fall when v(p1)=$vm fall=1 td=900n > /dev/null
+meas tran p2_rise when v(p2)=$vm rise=1 td=900n > /dev/null
+meas tran p1c_fall when v(p1c)=$vm fall=1 td=900n > /dev/null
+meas tran p1k_rise when v(p1k)=$vm rise=1 td=900n > /dev/null
+meas tran p1k_fall when v(p1k)=$vm fall=1 td=900n > /dev/null
 meas tran p1c_rise when v(p1c)=$vm rise=1 td=$&p1k_fall > /dev/null
-meas tran p1e_rise when v(p1e)=$vm rise=1 td=300n > /dev/null
+meas tran p1e_rise when v(p1e)=$vm rise=1 td=900n > /dev/null
 
 * take phase 2 from its own rise
 meas tran p2c_fall when v(p2c)=$vm fall=1 td=$&p2_rise > /dev/null
@@ -95,9 +95,53 @@ echo "integrate_ns = $&integrate_ns"
 echo "integrate2_ns = $&integrate2_ns"
 echo "correct_ns = $&correct_ns"
 echo "correct2_ns = $&correct2_ns"
+let integrate_min_ns = min(integrate_ns, integrate2_ns)
+let correct_min_ns = min(correct_ns, correct2_ns)
+echo "integrate_min_ns = $&integrate_min_ns"
+echo "correct_min_ns = $&correct_min_ns"
 echo "kgap_ns = $&kgap_ns"
 echo "kfall_ns = $&kfall_ns"
 echo "phase_ns = $&phase_ns"
+
+* follow Td from the first clock edge
+* The last period gives the final value, and the lock time runs from the
+* first clock edge to the rise of the first phase after which every Td stays
+* within 0.5 ns of it.
+echo "clkgen: lock from the first clock edge"
+let td1_all = vector(10)
+let td2_all = vector(10)
+let rise1_all = vector(10)
+let rise2_all = vector(10)
+let n = 0
+while n < 10
+  let edge = n + 1
+  meas tran r_one when v(p1)=$vm rise=$&edge > /dev/null
+  meas tran k_one when v(p1k)=$vm rise=1 td=$&r_one > /dev/null
+  meas tran r_two when v(p2)=$vm rise=$&edge > /dev/null
+  meas tran k_two when v(p2k)=$vm rise=1 td=$&r_two > /dev/null
+  let rise1_all[n] = r_one
+  let rise2_all[n] = r_two
+  let td1_all[n] = k_one - r_one
+  let td2_all[n] = k_two - r_two
+  let n = n + 1
+end
+let settle_at = 5.5n
+let n = 0
+while n < 9
+  if abs(td1_all[n] - td1_all[9]) > 0.5n
+    let settle_at = max(settle_at, rise2_all[n])
+  end
+  if abs(td2_all[n] - td2_all[9]) > 0.5n
+    let settle_at = max(settle_at, rise1_all[n + 1])
+  end
+  let n = n + 1
+end
+let td_settle_ns = (settle_at - 5.5n) * 1e9
+let lock_periods = (settle_at - 5.5n) / 100n
+let td_final_ns = td1_all[9] * 1e9
+echo "td_final_ns = $&td_final_ns"
+echo "td_settle_ns = $&td_settle_ns"
+echo "lock_periods = $&lock_periods"
 
 * check every pair for skew and every output for edge time
 echo "clkgen: skew and edges"
@@ -105,15 +149,15 @@ let skew_worst = 0
 let edge_worst = 0
 foreach sig p1 p2 p1e p2e p1k p2k p1c p2c
   set sigb = {$sig}b
-  meas tran t_up when v($sig)=$vm rise=1 td=300n > /dev/null
-  meas tran t_down when v($sigb)=$vm fall=1 td=300n > /dev/null
+  meas tran t_up when v($sig)=$vm rise=1 td=900n > /dev/null
+  meas tran t_down when v($sigb)=$vm fall=1 td=900n > /dev/null
   meas tran t_dn when v($sig)=$vm fall=1 td=$&t_up > /dev/null
   meas tran t_bup when v($sigb)=$vm rise=1 td=$&t_down > /dev/null
   let skew_worst = max(skew_worst, max(abs(t_up - t_down), abs(t_dn - t_bup)))
-  meas tran e_r trig v($sig) val=$v10 rise=1 td=300n targ v($sig) val=$v90 rise=1 td=300n > /dev/null
-  meas tran e_f trig v($sig) val=$v90 fall=1 td=300n targ v($sig) val=$v10 fall=1 td=300n > /dev/null
-  meas tran e_br trig v($sigb) val=$v10 rise=1 td=300n targ v($sigb) val=$v90 rise=1 td=300n > /dev/null
-  meas tran e_bf trig v($sigb) val=$v90 fall=1 td=300n targ v($sigb) val=$v10 fall=1 td=300n > /dev/null
+  meas tran e_r trig v($sig) val=$v10 rise=1 td=900n targ v($sig) val=$v90 rise=1 td=900n > /dev/null
+  meas tran e_f trig v($sig) val=$v90 fall=1 td=900n targ v($sig) val=$v10 fall=1 td=900n > /dev/null
+  meas tran e_br trig v($sigb) val=$v10 rise=1 td=900n targ v($sigb) val=$v90 rise=1 td=900n > /dev/null
+  meas tran e_bf trig v($sigb) val=$v90 fall=1 td=900n targ v($sigb) val=$v10 fall=1 td=900n > /dev/null
   let edge_worst = max(edge_worst, max(max(e_r, e_f), max(e_br, e_bf)))
 end
 let skew_ns = skew_worst * 1e9
@@ -124,7 +168,7 @@ echo "edge_ns = $&edge_ns"
 * average over two whole periods
 echo "clkgen: supply power"
 let psupply = -v(vdd) * i(vdd)
-meas tran p_avg avg psupply from=300n to=500n > /dev/null
+meas tran p_avg avg psupply from=800n to=1000n > /dev/null
 let power_mw = p_avg * 1e3
 echo "power_mw = $&power_mw"
 .endc

@@ -11,12 +11,12 @@ vvin vin 0 0
 * Eight samples span two periods of f0, so the ringing left by the release of CLR cancels.
 .control
 save v(outp) v(outn)
-tran 1n 2.25u
+tran 1n 1.45u
 let vd = v(outp) - v(outn)
 let total = 0
 let k = 0
 while k < 8
-  let at = 1.499e-6 + k * 100e-9
+  let at = 0.699e-6 + k * 100e-9
   meas tran sample find vd at=$&at
   let total = total + sample
   let k = k + 1

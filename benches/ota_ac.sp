@@ -9,9 +9,14 @@ vcm_src vcm_src 0 {vdd/2}
 rcm vcm_src vcm 50
 iref vdd ibias dc 20u
 
-* hold the inputs on X at VCM
-vinp inp_src vcm dc 0 ac 0.5
-vinn inn_src vcm dc 0 ac -0.5
+* summing-node level from its own reference, on the OTA's tail gate voltage
+istack vdd stack dc 30u
+ifollow vdd vcmi dc 60u
+xvcmi vcmi stack ibias vdd 0 vcmi_ref
+
+* hold the inputs on X at VCMI
+vinp inp_src vcmi dc 0 ac 0.5
+vinn inn_src vcmi dc 0 ac -0.5
 rinp inp_src inp 50
 rinn inn_src inn 50
 

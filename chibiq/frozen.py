@@ -38,15 +38,17 @@ vt0 t0 0 0
 PHASE_SOURCES
 
 * filter without its clock generator
-xbias ib1 ib2 vdd 0 bias_cgm
-xint1 xa1 xb1 ya1 yb1 xoa1 xob1 cm1 cmo1 outp outn v1p v1n vcm ib1 clr t0 t1 t2 t3 t4
+xbias ib1 ib2 ib3 vcmi vdd 0 bias_cgm
+xvcmi vcmi ib3 ib1 vdd 0 vcmi_ref
+xint1 xa1 xb1 ya1 yb1 xoa1 xob1 cm1 cmo1 outp outn v1p v1n vcm vcmi ib1 clr t0 t1 t2 t3 t4
 + p1 p1b p2 p2b p2e p2eb p1k p1kb p1c p1cb vdd 0 integ1_open
-xint2 xa2 xb2 ya2 yb2 xoa2 xob2 cm2 cmo2 v1p v1n inp inn outp outn vcm ib2 clr t0 t1 t2 t3 t4
+xint2 xa2 xb2 ya2 yb2 xoa2 xob2 cm2 cmo2 v1p v1n inp inn outp outn vcm vcmi ib2 clr t0 t1 t2 t3 t4
 + p1 p1b p2 p2b p1e p1eb p2k p2kb p2c p2cb vdd 0 integ2_open
 cwv1p v1p 0 40f
 cwv1n v1n 0 40f
 cwop outp 0 40f
 cwon outn 0 40f
+cwvcmi vcmi 0 80f
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
@@ -67,14 +69,19 @@ izc2 0 cmo2 dc 0 ac {ic2}
 
 * DC paths for the floating summing nodes and a common-mode servo, each through 1 Gohm
 * They set the operating point and are open at the frequencies where the margins are read.
-rfa1 v1n xa1 1g noisy=0
-rfb1 v1p xb1 1g noisy=0
-rya1 ya1 vcm 1g noisy=0
-ryb1 yb1 vcm 1g noisy=0
-rfa2 outn xa2 1g noisy=0
-rfb2 outp xb2 1g noisy=0
-rya2 ya2 vcm 1g noisy=0
-ryb2 yb2 vcm 1g noisy=0
+* The output feedback to X is shifted down to VCMI, the level the switches give X in the filter.
+bfa1 fa1 0 v = v(v1n) - v(vcm) + v(vcmi)
+bfb1 fb1 0 v = v(v1p) - v(vcm) + v(vcmi)
+bfa2 fa2 0 v = v(outn) - v(vcm) + v(vcmi)
+bfb2 fb2 0 v = v(outp) - v(vcm) + v(vcmi)
+rfa1 fa1 xa1 1g noisy=0
+rfb1 fb1 xb1 1g noisy=0
+rya1 ya1 vcmi 1g noisy=0
+ryb1 yb1 vcmi 1g noisy=0
+rfa2 fa2 xa2 1g noisy=0
+rfb2 fb2 xb2 1g noisy=0
+rya2 ya2 vcmi 1g noisy=0
+ryb2 yb2 vcmi 1g noisy=0
 bsrv1 srv1 0 v = 0.6 + 5 * ((v(v1p) + v(v1n)) / 2 - v(vcm))
 rsrv1 srv1 cm1 1g noisy=0
 bsrv2 srv2 0 v = 0.6 + 5 * ((v(outp) + v(outn)) / 2 - v(vcm))

@@ -101,3 +101,51 @@ gives the failing case, its severity, the fix taken and the test or run that cov
      - serious
      - The fit predicts x[n] = p1 x[n-1] + p2 x[n-2] + k, with a constant term.
      - ``tests/test_fit.py`` (43 mV ringing on 15 mV and -15 mV offsets returns the known f0 and Q).
+   * - F1
+     - At ss_cold the right plates reset to VCM left each input pair's tail in triode, and the two
+       integrators latched in common mode (f0 -9.3%, Q 3.2).
+     - serious
+     - The summing nodes run at VCMI from ``vcmi_ref`` (replica input device on a replica tail, with a
+       follower), the right plates of A, C and I reset to VCMI, and the CMFB acts on the whole sink.
+     - ``release`` bench, rows ``tail_margin`` and ``ycm_step`` at every corner; rows ``f0_untrimmed``
+       and ``q`` at every corner.
+   * - F2
+     - The open-loop correction delay was 42.8 ns at ss_cold, leaving a 5.3 ns correct window.
+     - serious
+     - Td is 13/20 of the other phase, set by a ramp through like sinks and an auto-zeroed sense
+       inverter, with the logic delay cancelled by a replica path.
+     - ``clkgen`` bench, rows ``integrate_window``, ``correct_window`` and ``td_lock`` at every corner;
+       ``tddrift`` bench, row ``td_drift`` at the 12 held points (missed by 0.08 ns at tt, 1.62 V,
+       -40 C, listed in ``signoff/pending``); fault ``short_extra_sinks``.
+   * - F3
+     - A clear that shorts D and B holds Y at VCM while the right plates reset to VCMI, so each
+       period pumps charge from VCMI and the correct window cuts the pair off.
+     - serious
+     - While CLR is high each summing node is connected to VCMI and each OTA's outputs are shorted.
+     - ``release`` bench, row ``ycm_step``.
+   * - F4
+     - One held point at ff_hot sat at +0.49%, leaving no room for the extracted slice.
+     - moderate
+     - Td no longer drifts with the process (31.9 to 33.1 ns at every point), which removes the
+       window change between the trim point and the held points. The 0.3% target is not shown yet.
+     - Row ``f0_trimmed`` at 12 points.
+   * - F5
+     - One f0 run took 114 s of CPU and the whole run 243 CPU minutes.
+     - moderate
+     - The step follows the release of CLR by 30 ns and the fit takes 14 samples, so the record is
+       2.01 us instead of 3.05 us, with f0 within 0.001% and Q within 0.002 of the long record at tt.
+       The tolerances were compared with a reltol = 1e-5 run at tt only. The new clock generator
+       and the VCMI reference raised the cost of a run again, and the extracted slice is too slow
+       for the whole run.
+     - CPU and wall time of the whole run, recorded in the README.
+   * - F6
+     - A slow drift under the ringing is read as extra damping by a two-pole fit.
+     - minor
+     - The fit has a third, real pole beside the pair.
+     - ``tests/test_fit.py``: drifts of 10 to 30 mV under a Q = 20 ringing return Q within 0.01%, where
+       the two-pole fit reads Q below 17.
+   * - F7
+     - The clocking text named VCM for the Ch plate and the right-plate switches.
+     - minor
+     - Both switches go to VCMI in both slices.
+     - ``ip/integ1.spice``, ``ip/integ2.spice``; the drawn slice passes LVS against them.

@@ -1,6 +1,6 @@
 * Constant-gm bias
 
-.subckt bias_cgm ib1 ib2 vdd vss
+.subckt bias_cgm ib1 ib2 ib3 ib4 vdd vss
 
 * reference pair, K = 4
 xmn1 nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 40/1, gm/Id ~ 20 at 20 uA like the OTA input pair
@@ -19,6 +19,12 @@ xmp3 pmid3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 mult=2 ad=1.16 
 xmc3 ib1 pcas pmid3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmc1
 xmp4 pmid4 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmp1
 xmc4 ib2 pcas pmid4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmc1
+
+* vcmi_ref: 30 uA replica stack and 60 uA follower
+xmp5 pmid5 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.5 x xmp1
+xmc5 ib3 pcas pmid5 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.5 x xmc1
+xmp6 pmid6 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 3 x xmp1
+xmc6 ib4 pcas pmid6 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 3 x xmc1
 
 * start-up
 * The ramp couples kick high through xcs, and xmk then pushes current into

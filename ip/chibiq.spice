@@ -2,14 +2,16 @@
 
 .subckt chibiq vdd vss clk vcm inp inn outp outn trim4 trim3 trim2 trim1 trim0 clr
 
-* bias and clocks
-xbias ib1 ib2 vdd vss bias_cgm
+* bias, summing-node reference and clocks
+* The reference's tail replica takes its gate from int1's bias input, the voltage on every tail gate.
+xbias ib1 ib2 ib3 vcmi vdd vss bias_cgm
+xvcmi vcmi ib3 ib1 vdd vss vcmi_ref
 xclk clk p1 p1b p2 p2b p1e p1eb p2e p2eb p1k p1kb p2k p2kb p1c p1cb p2c p2cb vdd vss clkgen
 
 * integrator 1 (V1) and integrator 2 (V2, the output)
-xint1 outp outn v1p v1n vcm ib1 clr trim0 trim1 trim2 trim3 trim4
+xint1 outp outn v1p v1n vcm vcmi ib1 clr trim0 trim1 trim2 trim3 trim4
 + p1 p1b p2 p2b p2e p2eb p1k p1kb p1c p1cb vdd vss integ1
-xint2 v1p v1n inp inn outp outn vcm ib2 clr trim0 trim1 trim2 trim3 trim4
+xint2 v1p v1n inp inn outp outn vcm vcmi ib2 clr trim0 trim1 trim2 trim3 trim4
 + p1 p1b p2 p2b p1e p1eb p2k p2kb p2c p2cb vdd vss integ2
 
 * wire load estimates, clock lines across both slices
@@ -33,4 +35,5 @@ cwv1p v1p 0 40f
 cwv1n v1n 0 40f
 cwop outp 0 40f
 cwon outn 0 40f
+cwvcmi vcmi 0 80f
 .ends chibiq

@@ -43,8 +43,35 @@ xoddn odd drive_odd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=2 mult=2 ad=0.8
 xoddp odd drive_odd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as xevenp
 .ends clkgen_pair
 
+* replica of the comparator's logic path, half as long again
+* It copies the gates from the sense inverter to the correction window, with
+* the output pair scaled to a fourteenth of its width and load.
+.subckt clkgen_replica in out vdd vss
+xtrip in vdd trip_b vdd vss clkgen_nand2 wn=0.42 wp=0.42 $ copies xtrip
+xdone trip_b done vdd vss clkgen_inv wn=0.42 wp=1 $ copies xdone
+xwindow done vdd window_b vdd vss clkgen_nand2 wn=1 wp=2.5 $ copies xwindow
+xwindowload window_b window_dummy vdd vss clkgen_inv wn=0.42 wp=1 $ copies xwindown
+xgate window_b vss drive vdd vss clkgen_nor2 wn=1.5 wp=6 $ copies xkgate
+xpre drive pre_b vdd vss clkgen_inv wn=1.5 wp=4 $ copies the pair's predriver
+xpreload drive vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ stands in for the pair's odd path
+xdriver pre_b path vdd vss clkgen_inv wn=0.42 wp=1.4 $ a fourteenth of the pair's driver
+xload path vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ a fourteenth of 1 pF with the gates
+xhalfa path vdd half_b vdd vss clkgen_nand2 wn=1 wp=2.5 $ copies xwindow
+xhalfload half_b half_dummy vdd vss clkgen_inv wn=0.42 wp=1 $ copies xwindown
+xhalfb half_b vss out vdd vss clkgen_nor2 wn=1.5 wp=6 $ copies xkgate
+xoutload out vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ stands in for the predriver
+.ends clkgen_replica
+
 * one phase: main, early, correction window and its complement
-.subckt clkgen_phase req p pb pe peb pk pkb pc pcb vdd vss
+* The ramp node is reset to VDD in every gap. In the other phase it falls with
+* the base sinks, and a short pulse at the end of that phase sets the sense
+* node to the inverter threshold, so the coupling capacitor stores the level
+* reached. In its own phase the ramp falls with the base and extra sinks, and
+* the sense node crosses the threshold again at that level, which places Td at
+* 13/20 of the other phase. The sense node floats during both ramps, so the
+* ramp sees the same capacitance in both, and the pulse moves no charge once
+* the level repeats from period to period.
+.subckt clkgen_phase req main_b reset_n other_z other_zb own_z own_zb vbn p pb pe peb pk pkb pc pcb vdd vss
 
 * delay the falling edge of the main phase
 xreqn req req_b vdd vss clkgen_inv wn=1.5 wp=4 $ low resistance next to xres
@@ -61,21 +88,45 @@ xmain req req_late main_b vdd vss clkgen_nor2 wn=1.5 wp=6 $ same as xearly
 xpe early_b peb pe vdd vss clkgen_pair
 xp main_b pb p vdd vss clkgen_pair
 
-* ramp for the correction delay
-xcharge ramp_top req_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-resistance well below xramp
-xramp ramp_top ramp vss sky130_fd_pr__res_high_po w=0.69 l=362 $ 171 kohm, Td = 30 ns at tt
-xreset ramp req_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the ramp in a few ns
-xhold ramp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=5 mult=5 $ 265 fF
-xsense ramp ramp_b vdd vss clkgen_inv wn=0.42 wp=1 l=0.5 $ trips near 0.41 VDD, long L limits crowbar current
-xdone ramp_b done vdd vss clkgen_inv wn=0.42 wp=1 $ minimum
+* mark the end of the phase, from req falling to main_b rising
+xendz req main_b own_z vdd vss clkgen_nor2 wn=0.42 wp=1.68 $ light, drives one transmission gate
+xendzb own_z own_zb vdd vss clkgen_inv wn=0.42 wp=1 $ minimum
+
+* reset the ramp in the gaps
+xreset ramp reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ refills 130 fF to VDD within the shortest gap
+xramp ramp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=2 mult=2 $ 106 fF, four times xcouple, so an error on the sense node shrinks fast
+
+* sink the ramp through like units
+* The extra units are steered between the ramp and VDD rather than switched
+* off, so they stay in saturation and add no charge when they join the ramp.
+xbase base_d vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 m=13 mult=13 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 13 units in both phases
+xbasesw ramp vdd base_d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=13 mult=13 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, matches xextrasw
+xextra extra_d vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 m=7 mult=7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 7 more units in the own phase
+xextrasw ramp req extra_d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=7 mult=7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xbasesw
+xextraoff vdd req_b extra_d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=7 mult=7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xbasesw
+
+* compare the ramp with the stored level
+* The sense inverter is powered only in the own phase and in the pulse, because a
+* slow ramp holds it near threshold for most of the other phase.
+xcouple ramp sense sky130_fd_pr__cap_mim_m3_1 w=5 l=2.5 $ 27 fF against about 5 fF on the sense node
+xzeron sense other_z level vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles the sense node within the pulse at ss_cold
+xzerop sense other_zb level vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xzeron
+xsensen level sense vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.02 ps=4.02 $ settles the sense node within the pulse at ss_cold
+xsensep level sense sense_top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.4x xsensen, threshold near mid-supply
+xsenseon sense_top sense_off vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drops a few mV at threshold, the same in the pulse and the own phase
+xsenseoff req other_z sense_off vdd vss clkgen_nor2 wn=0.42 wp=1.68 $ powers the sense inverter in the own phase and the pulse only
+xtrip level req_tap trip_b vdd vss clkgen_nand2 wn=0.42 wp=0.42 $ off outside the own phase; req_tap ends the window
+xdone trip_b done vdd vss clkgen_inv wn=0.42 wp=1 $ minimum
 
 * window ends on req_tap so that pk falls ahead of p
 xwindow req_tap done window_b vdd vss clkgen_nand2 wn=1 wp=2.5 $ fast rising edge
 xwindown window_b window vdd vss clkgen_inv wn=0.42 wp=1 $ minimum
 
 * keep the correction window and its complement apart
-xkdelay pk kfb vdd vss clkgen_rcdelay length=3 $ 1.9 kohm
-xcdelay pc cfb vdd vss clkgen_rcdelay length=3 $ 1.9 kohm
+xkfb pk kfb_b vdd vss clkgen_inv wn=0.42 wp=1 $ minimum; the loaded output itself sets the margin
+xkfbb kfb_b kfb vdd vss clkgen_inv wn=0.42 wp=1 $ minimum
+xcfb pc cfb_b vdd vss clkgen_inv wn=0.42 wp=1 $ same as xkfb
+xcfbb cfb_b cfb vdd vss clkgen_inv wn=0.42 wp=1 $ same as xkfb
 xkgate window_b cfb kdrive vdd vss clkgen_nor2 wn=1.5 wp=6 $ same as xmain
 xcgate window kfb cdrive vdd vss clkgen_nor2 wn=1.5 wp=6 $ same as xmain
 xpk kdrive pk pkb vdd vss clkgen_pair
@@ -90,12 +141,27 @@ xclk ckb ck vdd vss clkgen_inv wn=1 wp=2 $ same as xclkb
 
 * cross-couple the phases through their own outputs
 * Feeding back from the loaded outputs keeps the gap even when the switch load grows.
-xfb1 p1 p1fb vdd vss clkgen_rcdelay length=10 $ 5.2 kohm, gap 1.4 ns at tt
-xfb2 p2 p2fb vdd vss clkgen_rcdelay length=10 $ 5.2 kohm, gap 1.4 ns at tt
+xfb1 p1 p1fb vdd vss clkgen_rcdelay length=7 $ 3.7 kohm, gap 1.4 ns at tt
+xfb2 p2 p2fb vdd vss clkgen_rcdelay length=7 $ 3.7 kohm, gap 1.4 ns at tt
 xreq1 ckb p2fb req1 vdd vss clkgen_nor2 wn=1 wp=4 $ drives two gates and xreqn
 xreq2 ck p1fb req2 vdd vss clkgen_nor2 wn=1 wp=4 $ same as xreq1
 
-xphase1 req1 p1 p1b p1e p1eb p1k p1kb p1c p1cb vdd vss clkgen_phase
-xphase2 req2 p2 p2b p2e p2eb p2k p2kb p2c p2cb vdd vss clkgen_phase
+* bias the ramp sinks
+xbiasres vdd vbn vss sky130_fd_pr__res_high_po w=0.35 l=1300 $ about 1 uA at tt, 0.8 V of ramp in one phase
+xbiasn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.23 uA a unit at tt, 0.15 uA in the L = 6 um sinks
+xbiascap vbn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=2 mult=2 $ holds vbn against the ramp steps
+
+* reset each ramp outside its measurement and its own phase
+* The measurement starts late by the replica's delay, about 20/13 of the
+* comparator's logic path, so that path's delay drops out of Td at a ratio of 13/20.
+xlate1 p1 p1late vdd vss clkgen_replica
+xlate2 p2 p2late vdd vss clkgen_replica
+xmeasure1 p1 p1late measure1_b vdd vss clkgen_nand2 wn=0.42 wp=1 $ minimum
+xmeasure2 p2 p2late measure2_b vdd vss clkgen_nand2 wn=0.42 wp=1 $ minimum
+xreset1 p1b measure2_b reset1_n vdd vss clkgen_nand2 wn=1 wp=2.5 $ drives one reset
+xreset2 p2b measure1_b reset2_n vdd vss clkgen_nand2 wn=1 wp=2.5 $ drives one reset
+
+xphase1 req1 main_b1 reset1_n z2 z2b z1 z1b vbn p1 p1b p1e p1eb p1k p1kb p1c p1cb vdd vss clkgen_phase
+xphase2 req2 main_b2 reset2_n z1 z1b z2 z2b vbn p2 p2b p2e p2eb p2k p2kb p2c p2cb vdd vss clkgen_phase
 
 .ends clkgen

@@ -3,7 +3,7 @@
 * int1 integrates in p1 (integrate, then correct in p1k) and holds in p2.
 * Side a is the OTA's inp input and feeds outn, side b is inn and feeds outp,
 * so V1 = v1p - v1n. C carries -c V2 (side a samples v2p), E carries -e dV2.
-.subckt integ1 v2p v2n v1p v1n vcm ibias clr t0 t1 t2 t3 t4
+.subckt integ1 v2p v2n v1p v1n vcm vcmi ibias clr t0 t1 t2 t3 t4
 + p1 p1b p2 p2b p2e p2eb p1k p1kb p1c p1cb vdd vss
 
 * amplifier and common-mode loop
@@ -14,40 +14,45 @@ xcmfb v1p v1n vcm vbref cmfb p1 p1b p2 p2b vdd vss cmfb_sc
 xclrn clrb clr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xclrp clrb clr vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
+* clear: outputs shorted, the CMFB holds them at VCM
+xclro v1p v1n clr clrb vdd vss tgate_m
+
 * side a
-xsa ya xa v2p v2n v1n vcm clr clrb t0 t1 t2 t3 t4
+xsa ya xa v2p v2n v1n vcm vcmi clr clrb t0 t1 t2 t3 t4
 + p1 p1b p2 p2b p2e p2eb p1k p1kb p1c p1cb vdd vss integ1_side
 
 * side b
-xsb yb xb v2n v2p v1p vcm clr clrb t0 t1 t2 t3 t4
+xsb yb xb v2n v2p v1p vcm vcmi clr clrb t0 t1 t2 t3 t4
 + p1 p1b p2 p2b p2e p2eb p1k p1kb p1c p1cb vdd vss integ1_side
 
 .ends integ1
 
 * one side of int1: summing node y, OTA input x, output out
-.subckt integ1_side y x vc ve out vcm clr clrb t0 t1 t2 t3 t4
+.subckt integ1_side y x vc ve out vcm vcmi clr clrb t0 t1 t2 t3 t4
 + p1 p1b p2 p2b p2e p2eb p1k p1kb p1c p1cb vdd vss
 
 * summing node to OTA input, opened for the correct window
 xyx y x p1c p1cb vdd vss tgate_xl
 
-* holding capacitor Ch: top plate on x, bottom plate to vcm or onto y
+* holding capacitor Ch: top plate on x, bottom plate to vcmi or onto y
 * 22 units, Ch/D = 0.2
 xch x q sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=22 mult=22
-xqv q vcm p1c p1cb vdd vss tgate_l
+xqv q vcmi p1c p1cb vdd vss tgate_l
 xqy q y p1k p1kb vdd vss tgate_l
+
+* clear: summing node to vcmi
+xclry y vcmi clr clrb vdd vss tgate_m
 
 * integrating capacitor D: 105 units plus 15 trim LSBs at code 16 (5708 fF)
 xd y out sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=105 mult=105
 xtrim y out vcm t0 t1 t2 t3 t4 vdd vss trim_array
-xclr y out clr clrb vdd vss tgate_m
 
 * C samples V2 in p2 (bottom plate opened early), transfers in p1; c = 1.450
 xc cr cl sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=156 mult=156
 xcs cl vc p2 p2b vdd vss tgate_l
-xcv cr vcm p2e p2eb vdd vss tgate_l
+xcv cr vcmi p2e p2eb vdd vss tgate_xl
 xct cl vcm p1 p1b vdd vss tgate_l
-xcy cr y p1 p1b vdd vss tgate_l
+xcy cr y p1 p1b vdd vss tgate_xl
 
 * E is unswitched from V2; e = 0.0557
 xe y ve sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=6 mult=6
@@ -56,10 +61,4 @@ xe y ve sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=6 mult=6
 xhs out hl p2 p2b vdd vss tgate_l
 xhl vss hl vss vss sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* wire load estimates
-cwy y 0 30f
-cwx x 0 15f
-cwo out 0 60f
-cwc cl 0 20f
-cwr cr 0 20f
 .ends integ1_side

@@ -3,56 +3,62 @@
 * int2 integrates in p2 (integrate, then correct in p2k) and holds in p1.
 * Side a is the OTA's inp input and feeds outn, side b is inn and feeds outp,
 * so V2 = v2p - v2n. A carries +a V1 (side a samples v1n), I carries -i Vin.
-.subckt integ2 v1p v1n inp inn v2p v2n vcm ibias clr t0 t1 t2 t3 t4
+.subckt integ2 v1p v1n inp inn v2p v2n vcm vcmi ibias clr t0 t1 t2 t3 t4
 + p1 p1b p2 p2b p1e p1eb p2k p2kb p2c p2cb vdd vss
 
 * amplifier and common-mode loop
 xota xa xb v2p v2n cmfb vbref ibias vdd vss ota_fc
 xcmfb v2p v2n vcm vbref cmfb p2 p2b p1 p1b vdd vss cmfb_sc
+cwcm cmfb 0 10f
 
 * clear complement
 xclrn clrb clr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xclrp clrb clr vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
+* clear: outputs shorted, the CMFB holds them at VCM
+xclro v2p v2n clr clrb vdd vss tgate_m
+
 * side a
-xsa ya xa v1n inp v2n vcm clr clrb t0 t1 t2 t3 t4
+xsa ya xa v1n inp v2n vcm vcmi clr clrb t0 t1 t2 t3 t4
 + p1 p1b p2 p2b p1e p1eb p2k p2kb p2c p2cb vdd vss integ2_side
 
 * side b
-xsb yb xb v1p inn v2p vcm clr clrb t0 t1 t2 t3 t4
+xsb yb xb v1p inn v2p vcm vcmi clr clrb t0 t1 t2 t3 t4
 + p1 p1b p2 p2b p1e p1eb p2k p2kb p2c p2cb vdd vss integ2_side
 
 .ends integ2
 
 * one side of int2: summing node y, OTA input x, output out
-.subckt integ2_side y x va vi out vcm clr clrb t0 t1 t2 t3 t4
+.subckt integ2_side y x va vi out vcm vcmi clr clrb t0 t1 t2 t3 t4
 + p1 p1b p2 p2b p1e p1eb p2k p2kb p2c p2cb vdd vss
 
 * summing node to OTA input, opened for the correct window
 xyx y x p2c p2cb vdd vss tgate_xl
 
-* holding capacitor Ch: top plate on x, bottom plate to vcm or onto y
+* holding capacitor Ch: top plate on x, bottom plate to vcmi or onto y
 * 22 units, Ch/B = 0.2
 xch x q sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=22 mult=22
-xqv q vcm p2c p2cb vdd vss tgate_l
+xqv q vcmi p2c p2cb vdd vss tgate_l
 xqy q y p2k p2kb vdd vss tgate_l
+
+* clear: summing node to vcmi
+xclry y vcmi clr clrb vdd vss tgate_m
 
 * integrating capacitor B: 105 units plus 15 trim LSBs at code 16 (5708 fF)
 xb y out sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=105 mult=105
 xtrim y out vcm t0 t1 t2 t3 t4 vdd vss trim_array
-xclr y out clr clrb vdd vss tgate_m
 
 * A samples V1 in p1 (bottom plate opened early), transfers in p2; a = 1.329
 xa ar al sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=143 mult=143
 xas al va p1 p1b vdd vss tgate_l
-xav ar vcm p1e p1eb vdd vss tgate_l
+xav ar vcmi p1e p1eb vdd vss tgate_xl
 xat al vcm p2 p2b vdd vss tgate_l
-xay ar y p2 p2b vdd vss tgate_l
+xay ar y p2 p2b vdd vss tgate_xl
 
 * I samples the input in p1, transfers in p2; i = 0.0557
 xi ir il sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=6 mult=6
 xis il vi p1 p1b vdd vss tgate_m
-xiv ir vcm p1e p1eb vdd vss tgate_m
+xiv ir vcmi p1e p1eb vdd vss tgate_m
 xit il vcm p2 p2b vdd vss tgate_m
 xiy ir y p2 p2b vdd vss tgate_m
 

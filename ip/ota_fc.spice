@@ -16,10 +16,8 @@ xcpp outp vcp fold_p vdd sky130_fd_pr__pfet_01v8 w=9.3 l=0.25 ad=2.697 as=2.697 
 xcpn outn vcp fold_n vdd sky130_fd_pr__pfet_01v8 w=9.3 l=0.25 ad=2.697 as=2.697 pd=19.18 ps=19.18 m=15 mult=15 $ as xcpp
 xcnp outp vcn sink_p vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=30 mult=30 $ vcn diode density, sink Vds follows the tail
 xcnn outn vcn sink_n vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=30 mult=30 $ as xcnp
-xsnkp sink_p vbref vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=15 mult=15 $ fixed half of the 0.3 mA branch
-xsnkn sink_n vbref vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=15 mult=15 $ as xsnkp
-xctlp sink_p cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=15 mult=15 $ CMFB half, about 50 fF on cmfb
-xctln sink_n cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=15 mult=15 $ as xctlp
+xctlp sink_p cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=30 mult=30 $ whole 0.3 mA sink on the CMFB, at the tail's density with cmfb at vbref
+xctln sink_n cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=30 mult=30 $ as xctlp
 
 * bias input, a self-cascoded diode
 * The cascode gate is ibias itself, not vcn. With its gate on vcn the reference latched into a

@@ -38,9 +38,65 @@ The transmission gate in the clock output cell had its gate and drain pins swapp
 
 The first charge-balancing guess made the nfet twice the pfet width, to match channel charge. A sweep showed that the pfet's charge dominates because of its 0.35 um length, so the nfet is now 0.65 of the pfet width in every size.
 
-## Common-mode runaway at ss_cold (open)
+## Common-mode latch at ss_cold
 
-At ss_cold the ringing gives f0 9.3% low and Q 3.2. A diagnosis run of the ringing bench showed the common mode of the summing nodes falling from 0.7 V to -0.47 V within 1.5 us after CLR is released, while both outputs of each integrator ran to 1.58 V. The summing nodes have no DC path, so their common mode depends on stored charge alone. The cause is not isolated yet. The first candidates are the switch charge injection (45 fC per 40 ohm switch at ss_cold against 1.3 fC at tt) and the input pair's common-mode range at VCM = 0.81 V. No fix is in place yet. It is listed in the pending rows of f0_untrimmed, q and f0_trimmed.
+At ss_cold the ringing gave f0 9.3% low and Q 3.2, with the summing nodes falling below ground and both
+outputs at the rail. The right plates of the sampling capacitors were reset to VCM = 0.81 V, which left
+each input pair's tail in triode, so each integrator's output common mode set the other's input common
+mode with a loop gain above one. The summing nodes now run at VCMI from `vcmi_ref`, the right plates
+reset to VCMI, Ch rests on VCMI, and the whole output sink of each OTA is on the CMFB. The clear connects
+each summing node to VCMI and shorts each OTA's outputs, in place of the switches across D and B.
+
+## VCMI pumped by the sampling capacitors
+
+A passive replica stack of about 38 kohm let VCMI rise to 1.24 V at tt and 1.36 V at ss_cold, because
+the right plates carry C (VCM - V_S) into VCMI every period and the outputs start far from VCM after the
+transient operating point. A PMOS follower, fed from the replica stack through a level-shift diode, now
+drives VCMI and sinks any such current. The block draws 90 uA rather than the planned 20 uA.
+
+## Output common mode slow during clear
+
+With the CMFB's switched capacitors equal to its sense capacitors the outputs were still 30 to 50 mV
+low at the release of CLR, which kept pumping VCMI. The switched capacitors are now three times the
+sense capacitors, which cuts the error to a quarter each period.
+
+## Q of 45 at ss_cold from weak summing-node switches
+
+With VCMI near 0.96 V at 1.62 V and -40 C, both devices of the 150 ohm gates on the right plates of A and
+C conduct weakly, and the OTA loop settled with a 12.7 ns tail against 4.4 ns at tt. Q read 44.8. The
+largest gates on every switch of A and C brought ss_cold to Q 21.3 but raised Q at tt and ff_hot to
+27.6. The largest gates on the transfer side only gave Q 29.5 at ss_cold. The largest gates on the
+right-plate switches only (to VCMI and to Y) give Q 19.39, 21.90 and 20.06 at tt, ss_cold and ff_hot on
+the schematic, and are kept.
+
+## Correction delay locked to the clock
+
+The open-loop delay gave Td from 23.4 to 42.8 ns over the corners. The ramp that replaces it failed
+several ways before it worked. The coupling capacitor loaded the ramp only while measuring, so the two
+slopes differed and Td was 38.5 ns, and the sense node now floats during both ramps. Switched-off sinks
+kept sinking from their charged source node, so they are steered to VDD instead. The logic path from the
+sense inverter to pk moved Td by 0.8 to 2 ns, so a replica of that path delays the start of the
+measurement by 20/13 of it. A minimum auto-zero gate locked too slowly at ss_cold, so the gate, the
+inverter and the ramp capacitor were enlarged. Td now stays between 31.9 and 33.1 ns at all 15 points.
+
+## Layout of the int1 slice
+
+Magic reloaded cells saved by an earlier run and drew the generators over them, which shorted every
+MIM's plates, so the script now empties its build folder first. MIM units at a 7.3 um pitch broke the
+bottom-plate and capm spacing rules, so the pitch is set by those rules and the top-plate via sits
+1.45 um off the plate. Facing rows with differently sized units shorted ports through shared pin
+columns, so every slot has fixed pin columns. The first array loop put 133 units into D instead of 105,
+which LVS found as an area mismatch. The estimated wire loads inside the slice, and the CMFB's, are
+gone from the drawn slice, because LVS refuses ideal elements, and the CMFB's estimate now sits in int2.
+
+## Extracted slice too slow for the sign-off run
+
+Magic's extraction of the int1 slice holds 2005 devices (one a finger or MIM unit) and 2497 wiring
+capacitors. The filter with it took over 9 minutes of CPU for one ringing run. Merging parallel fingers
+and units (`layout/merge_parallel.py`) brings it to 288 devices, but one ringing run still takes 4 to 5
+minutes of CPU against 2 to 3 on the schematic, and the whole sign-off would exceed CI's time. The
+extracted slice is therefore judged in its own configuration, and the filter's rows on it are listed
+in `signoff/pending` with the figures of three single runs.
 
 ## Loop bench stopped on a shadowed name
 

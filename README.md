@@ -99,13 +99,27 @@ The benches drive CLK through 50 ohm with 1 ns edges, INP and INN through 1 kohm
 | File | Block |
 |---|---|
 | `ip/ota_fc.spice` | fully differential folded cascode, cascoded nfet_01v8_lvt input pair, gm 12.9 mS, A0 61 dB, 1.9 mA |
-| `ip/cmfb_sc.spice` | switched-capacitor common-mode feedback on half of the output sinks |
-| `ip/bias_cgm.spice` | constant-gm beta multiplier with res_high_po and a capacitive start-up, two 20 uA outputs |
-| `ip/clkgen.spice` | non-overlapping p1 and p2, early phases, correction windows after an open-loop RC delay Td |
+| `ip/cmfb_sc.spice` | switched-capacitor common-mode feedback on the whole output sink |
+| `ip/bias_cgm.spice` | constant-gm beta multiplier with res_high_po and a capacitive start-up, outputs of 20, 20, 30 and 60 uA |
+| `ip/vcmi_ref.spice` | VCMI for the summing nodes: a replica input device on a replica tail with a resistive margin, and a PMOS follower |
+| `ip/clkgen.spice` | non-overlapping p1 and p2, early phases, correction windows after Td = 13/20 of the other phase, measured by a ramp every period |
 | `ip/tgate.spice` | transmission gates of about 40, 150, 600 and 2500 ohm |
 | `ip/trim_array.spice` | 5-bit binary array of 2 um x 2 um cap_mim_m3_1 units |
 | `ip/integ1.spice`, `ip/integ2.spice` | one integrator slice each: OTA, CMFB, switches, hold load, D or B with two trim arrays, Ch, input capacitors |
 | `ip/chibiq.spice` | the filter with the ports above |
+| `layout/integ1.tcl` | the int1 slice drawn in Magic from the kit's generators |
+
+The summing nodes run at VCMI, about 0.93 V at tt, 0.96 V at ss_cold and 0.90 V at ff_hot, which keeps
+each input pair's tail at least 0.15 V above saturation. The right plates of A, C and I reset to VCMI and
+Ch rests on VCMI, while the left plates transfer at VCM and the outputs sit at VCM. While CLR is high each
+summing node is tied to VCMI and each OTA's outputs are shorted, so every capacitor already holds the
+charge of the running filter when CLR falls.
+
+The correction delay Td is a ratio of the clock, not an RC constant. In each phase a ramp capacitor falls
+through 13 like current sinks during the other phase, and an auto-zeroed inverter stores the level it
+reaches. In its own phase the same ramp falls through 20 sinks and trips at that level, so Td is 13/20
+of the other phase, between 31.9 and 33.1 ns at every corner, supply and temperature. It locks within
+five clock periods.
 
 The capacitors are built from one 5 um x 5 um MIM unit (53 fF at tt), so the ratios do not move with
 the MIM corner. The trim LSB is one 2 um x 2 um unit, whose ratio to D moves by about 5% between the
@@ -125,9 +139,10 @@ gain of +0.55 dB.
 ## Measurement and trim
 
 `chibiq/fit.py` samples the differential output 1 ns before each p2 falls, ahead of the early phase
-that samples it, and fits x[n] = p1 x[n-1] + p2 x[n-2] + k by least squares. f0 and Q come from the
-pole pair, f0 = arg(z) fs / 2 pi and Q = arg(z) / (-2 ln |z|). The constant k keeps an output offset
-from biasing the pole. A record shorter than 12 samples, a growing or non-oscillating record, and an
+that samples it, and fits x[n] = a1 x[n-1] + a2 x[n-2] + a3 x[n-3] + k by least squares. f0 and Q come from
+the complex pole pair, f0 = arg(z) fs / 2 pi and Q = arg(z) / (-2 ln |z|). The constant k keeps an
+output offset from biasing the pole, and the third, real pole takes up a slow drift under the ringing.
+The ringing bench steps the input 30 ns after CLR falls and fits 14 samples. A record shorter than 12 samples, a growing or non-oscillating record, and an
 unparsable file are errors.
 
 `chibiq/trim.py` runs the production trim at 27 C and 1.8 V. It measures f0 at code 16, takes the
@@ -139,8 +154,9 @@ measures the neighbouring code on the side of the remaining error and keeps the 
 | Folder | Content |
 |---|---|
 | `ip/` | the circuit, one block a file |
-| `benches/` | ngspice decks and the command benches (`trim.py`, `trimrange.py`, `loop.py`, `noise.py`) |
+| `benches/` | ngspice decks, the command benches (`trim.py`, `trimrange.py`, `loop.py`, `noise.py`, `tddrift.py`) and the crossing corners (`crossings.toml`) |
 | `chibiq/` | measurement and trim code |
-| `tests/` | pytest tests; `tests/cases/` holds the inputs the project writes |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the Magic script of the int1 slice and the merge of its extracted netlist |
+| `tests/` | pytest tests; `tests/cases/` holds the inputs the project writes, `tests/faults/` the planted faults |
+| `signoff/` | the sign-off configurations of the filter (`chibiq.toml`) and the drawn slice (`integ1.toml`), the locked limits and the pending list |
 | `doc/` | datasheet, design review table and design failure notes |

@@ -127,8 +127,10 @@ gives the failing case, its severity, the fix taken and the test or run that cov
      - One held point at ff_hot sat at +0.49%, leaving no room for the extracted slice.
      - moderate
      - Td no longer drifts with the process (31.9 to 33.1 ns at every point), which removes the
-       window change between the trim point and the held points. The 0.3% target is not shown yet.
-     - Row ``f0_trimmed`` at 12 points.
+       window change between the trim point and the held points. In the whole run on commit a72989d
+       ff_hot stays within -0.08% to +0.19% and tt within -0.26% to +0.31%, but ss_cold reads +0.94%
+       at 1.62 V and -40 C, so the 0.3% target is not met at tt or ss_cold.
+     - Row ``f0_trimmed`` at 12 points, listed in ``signoff/pending``.
    * - F5
      - One f0 run took 114 s of CPU and the whole run 243 CPU minutes.
      - moderate

@@ -18,51 +18,66 @@ MIM trim on the integrating capacitors D and B, set from the TRIM pins.
                                                integrates in p2
  CLK --> [ clkgen ] --> p1, p2, early phases p1e/p2e, correction windows p1k/p2k and complements
          [ bias_cgm: constant gm, start-up ] --> both OTAs
- TRIM<4:0> --> four trim arrays          CLR --> clear switches across D and B
+ TRIM<4:0> --> four trim arrays          CLR --> Y to VCMI, each OTA's outputs shorted
+         [ vcmi_ref ] --> VCMI for the summing nodes of both slices
 ```
 
 ## Results
 
-Every figure below is from the schematic (transistor-level netlists of `ip/`, with junction areas and
-estimated wire loads), simulated in ngspice 45 by `signoff` with the kit's models. The run that made
-the figures is named below the table. Rows not met or not built yet are listed in `signoff/pending`.
+The figures below are from the schematic (transistor-level netlists of `ip/`, with junction areas and
+estimated wire loads), simulated in ngspice 45 by `signoff` with the kit's models, in `.ci/run` on a
+fresh clone of commit a72989d with an empty HOME. Rows not met or not built yet are listed in
+`signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| f0_untrimmed, ringing f0 error at code 16 | -3 to 3 % | -0.03 | -9.26 | -0.02 | met at tt and ff_hot, open at ss_cold |
-| q, from the step ringing | 17 to 23 | 19.49 | 3.23 | 20.37 | met at tt and ff_hot, open at ss_cold |
-| f0_trimmed, worst of 1.62/1.98 V and -40/85 C | -0.5 to 0.5 % | -1.80 | -8.82 | +0.49 | open, fails at 1.62 V |
-| passband_gain, 2.5 MHz tone, 0.78 Vpp out | -1 to 1 dB | 0.24 | | | met |
-| trim_range_low, code 0 against code 16 | at most -3 % | -3.30 | | | met |
-| trim_range_high, code 31 against code 16 | at least 3 % | 3.36 | | | met |
-| trim_step, largest step | at most 0.25 % | 0.228 | | | met |
-| offset, 3 sigma of 30 mismatch samples | -15 to 15 mV | -2.38 to 2.78 | | | met |
-| ota_pm, worst phase of both integrators | at least 60 deg | 92.8 | 95.4 | 91.1 | met |
-| cm_pm, worst phase of both integrators | at least 50 deg | 90.2 | 102.8 | 88.9 | met |
+| f0_untrimmed, ringing f0 error at code 16 | -3 to 3 % | -0.25 | +0.94 | -0.04 | met |
+| q, from the step ringing | 17 to 23 | 19.35 | 21.78 | 19.42 | met |
+| f0_trimmed, held over 1.62/1.98 V and -40/85 C | -0.5 to 0.5 % | -0.26 to +0.31 | -0.40 to +0.94 | -0.08 to +0.19 | open, ss_cold fails at 1.62 V |
+| passband_gain, 2.5 MHz tone, 0.78 Vpp out | -1 to 1 dB | +0.20 | | | met |
+| trim_range_low, trim_range_high, trim_step | -3 %, +3 %, 0.25 % | -3.30 %, +3.35 %, 0.228 % | | | met (run named below) |
+| offset, 3 sigma of 30 mismatch samples | -15 to 15 mV | -1.77 to +1.91 | | | met |
+| ota_pm, worst phase of both integrators | at least 60 deg | 91.9 to 99.3 over the corners, lowest at ff_hot | | | met |
+| cm_pm, worst phase of both integrators | at least 50 deg | 98.1 to 103.5 over the corners, lowest at tt | | | met |
 | bias_startup, after a 10 us ramp | at most 2 us | 0 | 0 | 0 | met |
-| power, 1.8 V, 27 C, clock running | at most 8 mW | 7.27 | | | met |
-| noise (stretch), estimate from .noise of the held circuit | at most 300 uVrms | 624 | 731 | 689 | missed, stretch |
-| model_f0, hd3 (stretch) | | | | | not built, the model does not exist yet |
-| logic_bench, logic_slack_slow, logic_slack_fast, logic_route | | | | | not built, the control logic does not exist yet |
+| power, 1.8 V, 27 C, clock running | at most 8 mW | 7.70 | | | met |
+| noise (stretch), estimate from .noise of the held circuit | at most 300 uVrms | 583 to 659 over the corners | | | missed, stretch |
+| tail_margin (own), at the release of CLR | at least 0.1 V | 0.175 | 0.155 | 0.186 | met |
+| ycm_step (own), first period after CLR | at most 10 mV | 0.51 | 2.95 | 3.81 | met |
+| integrate_window / correct_window (own), clock | 30 / 15 ns | 31.4 / 16.5 | 30.9 / 15.5 | 32.6 / 15.8 | met |
+| td_lock (own), periods to lock Td | at most 5 | 4.03 | 4.55 | 4.02 | met |
+| td_drift (own), Td at a held point less at the trim point | -0.5 to 0.5 ns | +0.58 at worst | +0.13 at worst | +0.36 at worst | open, tt 1.62 V -40 C |
+| integrate_margin / correct_margin (own), tone settling | at least 1 ns | 4.0 / 15.1 | | | met |
+| model_f0, hd3 (stretch), logic rows | | | | | not built |
 
-All figures are from the last whole run, `.ci/run` on a fresh clone of commit 79b4eac with an empty
-HOME, whose `signoff run signoff/chibiq.toml` took 1628 s wall, 11441 s user and 47 s system CPU on 8
-cores and ended SIGNOFF OPEN (1633 s for the whole of `.ci/run`). Earlier whole runs on commits 5afdf74,
-e0b86e7, 3849948 and 1c48dc9, which hold the same circuit, gave the same figures. The f0_trimmed column
-gives the worst of the four supply and temperature points at each process corner. The project's own rows
-`f0_untrimmed_tt` (-1 to 1 %) and `q_tt` (17 to 23) hold the tt figures while the locked rows stand open
-at ss_cold.
+The same run took 2823 s wall and 21476 s user CPU for `signoff run signoff/chibiq.toml` on 8 cores
+and ended SIGNOFF FAIL, because the trim-range bench had not finished its 32 f0 runs within the
+default 30 minutes. That bench now has 60 minutes. The trim-range figures above come from
+`signoff sim signoff/chibiq.toml trimrange --corner tt` on commit e1c0db5. The drawn slice's
+configuration `signoff/integ1.toml` did not run in that CI run, because make stopped at the first
+failure. Its figures come from `signoff run signoff/integ1.toml` on commit e1c0db5:
+DRC (KLayout and Magic) and LVS pass, the planted layout fault is caught by DRC, the slice measures
+96,989 um2, and the charge gain of its C branch on the extracted netlist is 1.4532 at tt, 1.4687 at
+ss_cold and 1.4565 at ff_hot, against 1.4355 to 1.4645 (open at ss_cold).
 
-Two requirements of this first circuit are not met yet and are not rows of the sign-off. One f0
-measurement (`signoff sim signoff/chibiq.toml ringing --corner tt`, timed by /usr/bin/time) takes about
-114 s of CPU against a goal of 30 s, because the 43 mV ringing needs reltol = 2e-4 and a 1 ns time step
-on 483 MOSFETs. The KLU solver took about a quarter less CPU, but one offset sample lost its operating
-point with it, so the default solver stays. The clock generator draws 0.59 mW against its 0.2 mW budget,
-because its 16 outputs each drive about 1 pF.
+With the extracted int1 slice in place of the schematic slice, single ringing runs
+(`signoff sim signoff/chibiq.toml ringing` with the slice's layout key set) gave f0 +0.19% and Q 18.00
+at tt, +0.98% and Q 27.14 at ss_cold, and +0.18% and Q 22.48 at ff_hot. The extracted slice is not in
+the filter's sign-off yet, because one f0 run with it takes 4 to 5 minutes of CPU and the whole run
+would exceed CI's time.
 
-The transient benches start from ngspice's transient operating point, as the sign-off notes, because
-the switched-capacitor summing nodes have no DC path. CLR is held for the first 0.5 us so that every
-integrator starts from a cleared state.
+The whole sign-off is far over its CPU goal of 200 minutes (358 CPU minutes). The clock generator's ramp
+and replica chains and the VCMI reference roughly doubled the CPU of one f0 run against the first
+circuit, which the shorter ringing record (2.01 us instead of 3.05 us) did not make up.
+
+The block benches were run once at the crossing corners (slow and cold, fast and hot at 1.62 V, and
+the passives against the transistors) by `make crossings` on commit a72989d. Every block worked there:
+Td stayed between 31.5 and 32.6 ns, the OTA kept A0 of at least 55.8 dB and 73 degrees of margin, the
+bias started at once, and the tail margin at the release of CLR stayed at least 0.146 V.
+
+The transient benches start from ngspice's transient operating point, because the switched-capacitor
+summing nodes have no DC path. CLR is held for the first 0.5 us so that every integrator starts from a
+cleared state.
 
 ## Commands
 

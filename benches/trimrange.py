@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from chibiq.sim import SimError, measure_f0  # noqa: E402
 
-WORKERS = 4
+WORKERS = 8
 
 
 def main():
@@ -16,7 +16,7 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
 
-    # run the 32 codes, four ngspice runs at once, one folder each
+    # run the 32 codes, eight ngspice runs at once, one folder each
     def one(code):
         f0 = measure_f0(code, header, netlist, folder / f"code{code:02d}")
         print(f"trimrange: code {code:2d} f0 {f0 / 1e6:.5f} MHz", flush=True)

@@ -114,3 +114,36 @@ and chgtol = 1e-13 by +0.15%. All three settings run the switched-capacitor char
 little accuracy, and the error is larger than the trim step. The sign-off keeps reltol = 2e-4, a 1 ns maximum step
 and the default truncation settings, which agree with the reference within 0.0007% in f0 and 0.001 in
 Q. The CPU was cut instead by a shorter record (14 samples, with the step 30 ns after the clear).
+
+## Integration method and iteration limit do not cut the CPU of an f0 run
+
+One ringing run at tt took 113 s of CPU on commit 7b874bf, with 10,763 accepted and 4,090 rejected time
+points. Most time points fall in the 5 ns after each clock edge and around the start of each correction
+window. Raising itl4 to 40 left every count unchanged, so the rejections come from the truncation error
+and not from Newton failures. Gear integration took 176 s with more rejections. Neither is used.
+
+## Charge gain of int1 rises at low supply on the slow corner
+
+The slice bench (slice_gain, schematic slice) reads the charge gain of the C branch as 1.4515 at tt,
+1.4567 at ss, 1.62 V, -40 C and 1.4484 at ss, 1.98 V, -40 C, against 1.4496 drawn. The held f0 at ss moves
+the same way (+0.94% at 1.62 V, -0.40% at 1.98 V). Scratch copies of the slice, each run once at ss_cold
+with `signoff sim`, separated the causes:
+
+| Change | c_gain at ss, 1.62 V, -40 C |
+|---|---|
+| none | 1.4567 |
+| V2 step 10 mV instead of 50 mV | 1.4571 |
+| trim array switches 10 times wider | 1.4573 |
+| every 40 ohm gate 4 times wider | 1.4718 |
+| every 150 ohm gate 4 times wider | 1.4512 |
+| every 600 ohm gate 4 times wider | 1.4568 |
+| right-plate reset gate of C (to VCMI) 4 times wider | 1.4656 |
+| Y-X gate 4 times wider | 1.4621 |
+| transfer gate of C (to Y) 4 times wider | 1.4574 |
+| early phase lead doubled or tripled | 1.4553, 1.4550 |
+
+The error is linear in the signal and grows with the size of the 40 ohm gates on the VCMI side, whose
+devices conduct weakly with VCMI at 0.96 V on a 1.62 V supply. The saved waveforms at ss_cold show the
+right plates of C back at VCMI within 0.1 mV at the end of p2 and the summing nodes within 0.26 mV of each
+other at the end of the correct window, so neither incomplete reset nor the compensated virtual ground
+explains 0.5% of charge. The mechanism is not found yet, and f0_trimmed stays open at ss_cold.

@@ -760,26 +760,35 @@ for {set r -1} {$r <= $rows_active} {incr r} {
 }
 lappend cap_rows {}
 
+# Place one row of capacitor slots, facing up or down; return its pins and the top of the pins
+proc place_cap_row {slots facing oy} {
+    global cells array_left slot_pitch
+    set pins {}
+    set pins_top $oy
+    set c 0
+    foreach s $slots {
+        lassign $s top bottom cell
+        set cell $cell$facing
+        set ox [expr {$array_left + $c * $slot_pitch + 3.5}]
+        getcell $cell child 0 0 parent [snapped $ox]um [snapped $oy]um
+        foreach {pin net} [list T $top B $bottom] {
+            lassign [dict get $cells($cell) pins $pin] px py
+            lappend pins [list $net [expr {$ox + $px}] [expr {$oy + $py}] $facing]
+            set pins_top [expr {max($pins_top, $oy + $py + 0.25)}]
+        }
+        incr c
+    }
+    return [list $pins $pins_top]
+}
+
 # Place the capacitor rows in facing pairs above the device rows
 foreach {lower upper} $cap_rows {
     set channel_pins {}
     set base [expr {$y + 0.3}]
     if {[llength $lower] > 0} {
         set oy [expr {$y + 1.3 - [lindex [dict get $cells(unit5up) box] 1]}]
-        set pins_top $oy
-        set c 0
-        foreach s $lower {
-            lassign $s top bottom cell
-            set cell ${cell}up
-            set ox [expr {$array_left + $c * $slot_pitch + 3.5}]
-            getcell $cell child 0 0 parent [snapped $ox]um [snapped $oy]um
-            foreach {pin net} [list T $top B $bottom] {
-                lassign [dict get $cells($cell) pins $pin] px py
-                lappend channel_pins [list $net [expr {$ox + $px}] [expr {$oy + $py}] up]
-                set pins_top [expr {max($pins_top, $oy + $py + 0.25)}]
-            }
-            incr c
-        }
+        lassign [place_cap_row $lower up $oy] pins pins_top
+        lappend channel_pins {*}$pins
         set base [expr {$pins_top + 0.3}]
     }
     set nets [lsort -unique [concat {*}[lmap s [concat $lower $upper] {lrange $s 0 1}]]]
@@ -791,18 +800,8 @@ foreach {lower upper} $cap_rows {
             set lowest [expr {min($lowest, [lindex [dict get $cells([lindex $s 2]down) pins T] 1])}]
         }
         set oy [expr {$base + $height + 0.5 - $lowest}]
-        set c 0
-        foreach s $upper {
-            lassign $s top bottom cell
-            set cell ${cell}down
-            set ox [expr {$array_left + $c * $slot_pitch + 3.5}]
-            getcell $cell child 0 0 parent [snapped $ox]um [snapped $oy]um
-            foreach {pin net} [list T $top B $bottom] {
-                lassign [dict get $cells($cell) pins $pin] px py
-                lappend channel_pins [list $net [expr {$ox + $px}] [expr {$oy + $py}] down]
-            }
-            incr c
-        }
+        lassign [place_cap_row $upper down $oy] pins
+        lappend channel_pins {*}$pins
         set y [expr {$oy + [lindex [dict get $cells(unit5down) box] 3] + 1.3}]
     }
     lappend channels [list $tracks $channel_pins]

@@ -51,7 +51,7 @@ xtrim y out vcm t0 t1 t2 t3 t4 vdd vss trim_array
 xc cr cl sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=156 mult=156
 xcs cl vc p2 p2b vdd vss tgate_l
 xcv cr vcmi p2e p2eb vdd vss tgate_xl
-xct cl vcm p1 p1b vdd vss tgate_l
+xct cl vcm p1 p1b vdd vss tgate_xl $ 40 ohm, a 150 ohm gate at mid-supply settles too slowly at ss, 1.62 V, -40 C
 xcy cr y p1 p1b vdd vss tgate_xl
 
 * E is unswitched from V2; e = 0.0557

@@ -52,7 +52,7 @@ xtrim y out vcm t0 t1 t2 t3 t4 vdd vss trim_array
 xa ar al sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=143 mult=143
 xas al va p1 p1b vdd vss tgate_l
 xav ar vcmi p1e p1eb vdd vss tgate_xl
-xat al vcm p2 p2b vdd vss tgate_l
+xat al vcm p2 p2b vdd vss tgate_xl $ 40 ohm, a 150 ohm gate at mid-supply settles too slowly at ss, 1.62 V, -40 C
 xay ar y p2 p2b vdd vss tgate_xl
 
 * I samples the input in p1, transfers in p2; i = 0.0557

@@ -432,7 +432,7 @@ proc side_switches {side vc out} {
     tgate qy$side l $q $y p1k p1kb
     tgate cs$side l $cl $vc p2 p2b
     tgate cv$side xl $cr vcmi p2e p2eb
-    tgate ct$side l $cl vcm p1 p1b
+    tgate ct$side xl $cl vcm p1 p1b
     tgate cy$side xl $cr $y p1 p1b
     tgate clry$side m $y vcmi clr clrb
     tgate hs$side l $out $hl p2 p2b

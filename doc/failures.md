@@ -147,3 +147,13 @@ devices conduct weakly with VCMI at 0.96 V on a 1.62 V supply. The saved wavefor
 right plates of C back at VCMI within 0.1 mV at the end of p2 and the summing nodes within 0.26 mV of each
 other at the end of the correct window, so neither incomplete reset nor the compensated virtual ground
 explains 0.5% of charge. The mechanism is not found yet, and f0_trimmed stays open at ss_cold.
+
+The cause was found afterwards by slowing the clock in a scratch copy of the slice bench at ss_cold:
+c_gain fell from 1.4567 at 100 ns to 1.4544 at 110 ns and 1.4521 at 125 ns, so a slow part of the
+settling of the integrate part was still running when Ch sampled the OTA input. With the left plate
+of C at VCM, 0.81 V on a 1.62 V supply, both devices of its 150 ohm transfer gate conduct weakly.
+Each left-plate transfer gate of C (int1) and A (int2) is now a 40 ohm gate. The slice bench then reads
+1.4517 at ss_cold on the schematic, and `signoff run signoff/integ1.toml` reads 1.4533, 1.4579 and 1.4575 at
+tt, ss_cold and ff_hot on the extracted slice (limit 1.4355 to 1.4645). The filter's held f0 at ss now spans
+-0.47% to +0.56% over the four held points (`signoff sim signoff/chibiq.toml trim --corner ss_cold`
+at 1.62/1.98 V and -40/85 C), against -0.40% to +0.94% before.

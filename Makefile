@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/chibiq.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test signoff check blocks crossings trimrange layout layout-plot clean
+.PHONY: sim test signoff check blocks crossings trimrange layout layout-plot tables clean
 
 # simulate the filter at tt and print f0, Q and gain
 sim:
@@ -51,6 +51,10 @@ layout:
 PYTHON_EXE ?= $(PYTHON)
 layout-plot: layout
 	$(PYTHON_EXE) doc/layout_plot.py build/integ1/integ1.gds doc/integ1_layout.png
+
+# write the results tables of the README and the datasheet from doc/results
+tables:
+	$(PYTHON) doc/tables.py
 
 clean:
 	rm -rf build spec

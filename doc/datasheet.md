@@ -1,16 +1,42 @@
 # CHIBIQ datasheet
 
-CHIBIQ is a fully differential switched-capacitor bandpass filter for SKY130. It resonates at fs/4
+CHIBIQ is a fully differential switched-capacitor bandpass filter macro for SKY130. It resonates at fs/4
 (2.5 MHz at a 10 MHz clock) with a Q of 20 and a peak gain near 0 dB, and a 5-bit MIM trim sets its
-centre frequency after production test. Both integrators are three-phase gain- and offset-compensated
-integrators. Their summing nodes run at their own level VCMI, and the correction delay of each phase
-is 13/20 of the other phase, measured by a ramp every period.
+centre frequency after production test. You give it a clock, a common-mode reference and a trim code,
+and it filters a differential input for the IF strip of a narrowband receiver.
 
-Unless a figure says otherwise, it comes from the schematic netlists in `ip/` (kit devices with junction
-areas, plus estimated wire loads), simulated by ngspice 45 with the SKY130 models, in the whole
-sign-off run of `.ci/run` on a fresh clone of commit a72989d. Figures marked extracted come from the
-drawn int1 slice, extracted by Magic with capacitance only. No figure comes from a behavioural model,
-because none exists yet.
+## Design
+
+The filter is a Fleischer-Laker E-type biquad built from two integrator slices. Int1 integrates in p1
+and int2 in p2, and int2's output is the filter output. Both are three-phase gain- and offset-compensated
+integrators. In its own phase each slice first integrates and then, for the last part of the phase,
+places its holding capacitor Ch in series with the OTA input, which cancels most of the error that the
+OTA's finite gain and offset leave on the summing node. The error that remains does not depend on
+frequency, so the trim removes it together with the capacitor tolerance.
+
+The summing nodes run at their own level VCMI, which a replica of the OTA input device sets inside the
+macro, while the outputs and the transfer plates of the capacitors stay at VCM. The correction delay Td
+of each phase is 13/20 of the other phase, measured by a ramp in every period, so it follows the clock
+and not an RC constant. The 5-bit trim scales the integrating capacitors D and B of both slices together.
+Every capacitor is built from one 5 um x 5 um MIM unit, so the MIM corner moves no ratio. The trim LSB is
+a 2 um x 2 um unit.
+
+## Ports
+
+The subcircuit `chibiq` takes its ports in the order of this table.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V |
+| vss | supply | ground |
+| clk | input | 10 MHz sampling clock, 50% duty |
+| vcm | input | common-mode reference, VDD/2 |
+| inp, inn | input | differential input, 0.8 Vpp differential at most |
+| outp, outn | output | differential output, valid at the end of p2 |
+| trim4 to trim0 | input | trim code with trim4 as the MSB, 16 at mid range, f0 rising with the code |
+| clr | input | high clears both integrators |
+
+VCMI, the phases and the bias are made inside the macro and are not ports.
 
 ## Operating conditions
 
@@ -18,21 +44,56 @@ because none exists yet.
 |---|---|---|---|---|
 | VDD | 1.62 | 1.8 | 1.98 | V |
 | Temperature | -40 | 27 | 85 | C |
-| CLK | | 10 | | MHz |
+| CLK frequency | | 10 | | MHz |
+| CLK duty cycle | | 50 | | % |
 | VCM | | VDD/2 | | V |
 | Input, differential | | | 0.8 | Vpp |
+| Load on each output | | 0.5 | | pF |
+
+The filter testbenches drive CLK through 50 ohm with 1 ns edges, INP and INN through 1 kohm each, VCM
+through 100 ohm, and TRIM and CLR through 1 kohm, CLR with a 1 ns edge. Drive the macro from sources no
+weaker than these. VCM feeds the transfer plates of the capacitors and the
+common-mode feedback, so it must stay a low-impedance reference at the clock rate.
+
+The filter samples its input, so a tone at fs - f0 = 7.5 MHz folds onto the passband. Place a
+continuous-time anti-alias filter ahead of CHIBIQ that rejects it.
+
+## Clocking and timing
+
+The clock generator makes two non-overlapping phases from CLK. p1 follows CLK high and p2 follows CLK low.
+Early copies p1e and p2e open the VCMI side of the sampling capacitors just before p1 and p2 fall, so
+the samples are taken on the bottom plates. The correction window of each phase begins Td after the
+phase rises and ends with it.
+
+The output is valid at the end of p2. The next stage must sample OUTP and OUTN there. The testbenches
+read them 1 ns before p2 falls. A second CHIBIQ in cascade must run on swapped phases, so that its
+input capacitor samples at the end of the first stage's p2.
+
+After power-up, hold CLR high until the bias has started and Td has locked. The bias is specified to
+settle within 2 us of the end of the supply ramp (row `bias_startup`), and Td within 5 CLK periods of the
+first clock edge (row `td_lock`). The testbenches hold CLR for the first 0.5 us from the operating point. While CLR is
+high, each summing node is tied to VCMI and each OTA's two outputs are shorted together, so every
+capacitor already holds the charge of the running filter when CLR falls. Change the trim code only
+while CLR is high.
 
 ## Performance
 
-Figures at code 16 unless the condition says otherwise.
+The tables below give every row of the specification and every row of the project's own, with its limit,
+its worst figure, where that figure was found, and its source. Source is the schematic (the netlists of
+`ip/` with junction areas and estimated wire loads), the extracted layout (the drawn int1 slice, extracted
+by Magic with capacitance only), or the behavioural model. A row marked open stands in `signoff/pending`,
+and a row with no figure is not measured or not built yet.
+
+<!-- performance: generated by doc/tables.py from doc/results; do not edit -->
+Unless a figure says otherwise, it comes from the schematic, simulated by ngspice 45 with the SKY130
+models, in the whole sign-off run of `.ci/run` on a fresh clone of commit a72989d. Figures at code 16
+unless the condition says otherwise.
 
 | Parameter | Condition | Value | Limit | Source |
 |---|---|---|---|---|
 | Centre frequency f0, untrimmed | tt / ss_cold / ff_hot | -0.25% / +0.94% / -0.04% | within 3% | schematic, ringing |
 | Q | tt / ss_cold / ff_hot | 19.35 / 21.78 / 19.42 | 17 to 23 | schematic, ringing |
-| Centre frequency f0, untrimmed | tt / ss_cold / ff_hot | +0.19% / +0.98% / +0.18% | within 3% | extracted int1, ringing, single runs |
-| Q | tt / ss_cold / ff_hot | 18.00 / 27.14 / 22.48 | 17 to 23 | extracted int1, ringing, single runs |
-| Trimmed f0 error | held over 1.62 to 1.98 V, -40 to 85 C | tt -0.26 to +0.31%, ss_cold -0.40 to +0.94%, ff_hot -0.08 to +0.19% | within 0.5% | schematic, trim |
+| Trimmed f0 error | held over 1.62 to 1.98 V, -40 to 85 C | tt -0.26 to +0.31%, ss_cold -0.40 to +0.94%, ff_hot -0.08 to +0.19% | within 0.5% | schematic, trim, open |
 | Trim range and step | codes 0 and 31 against 16, largest step | -3.30% / +3.35%, largest step 0.228% | beyond -3% and +3%, step at most 0.25% | schematic, trimrange, commit e1c0db5 |
 | Gain at 2.5 MHz | 0.78 Vpp differential out | +0.20 dB | within 1 dB | schematic, tone |
 | Output offset | 3 sigma of 30 mismatch samples | -1.77 to +1.91 mV | within 15 mV | schematic, offset |
@@ -41,17 +102,72 @@ Figures at code 16 unless the condition says otherwise.
 | Bias start-up | after a 10 us ramp, all corners | 0 us | at most 2 us | schematic, startup |
 | Supply power | clock running | 7.70 mW | at most 8 mW | schematic, power |
 | Output noise | estimate from .noise of the held circuit | 583 to 659 uVrms over the corners | at most 300 uVrms (stretch) | schematic, noise |
-| VCMI | tt / ss_cold / ff_hot | 0.930 / 0.959 / 0.896 V | | schematic, release |
 | Tail margin at the release of CLR | worst OTA, all corners | 0.155 V | at least 0.1 V | schematic, release |
-| Correction delay Td | all corners, supply and temperature | 31.9 to 33.1 ns | | schematic, clkgen (block run of each point) |
 | Integrate / correct window | worst corner | 30.9 / 15.5 ns | at least 30 / 15 ns | schematic, clkgen |
-| Td drift from the trim point | worst held point | +0.58 ns (tt, 1.62 V, -40 C) | within 0.5 ns | schematic, tddrift |
+| Td drift from the trim point | worst held point | +0.58 ns (tt, 1.62 V, -40 C) | within 0.5 ns | schematic, tddrift, open |
 | Settling spare time | integrate / correct, full-swing tone, tt | 4.0 / 15.1 ns | at least 1 ns | schematic, tone |
-| Charge gain of int1's C branch | tt / ss_cold / ff_hot | 1.4532 / 1.4687 / 1.4565 | 1.4355 to 1.4645 | extracted int1, slice_gain, commit e1c0db5 |
+| Model f0 against transistors, HD3, control logic | | | | not built |
+| Charge gain of int1's C branch | tt / ss_cold / ff_hot | 1.4532 / 1.4687 / 1.4565 | 1.4355 to 1.4645 | extracted int1, slice_gain, commit e1c0db5, open |
+<!-- end performance -->
 
-The noise figure takes the noise of each integrator's output, integrated from 1 kHz to 10 GHz in
-.noise with the phases frozen at the end of its own phase, as a white sequence into that integrator,
-and shapes it by the filter loop. It is an estimate, since ngspice has no periodic noise analysis.
+These further figures are not rows of the sign-off.
+
+| Parameter | Condition | Value | Source |
+|---|---|---|---|
+| VCMI | tt / ss_cold / ff_hot | 0.930 / 0.959 / 0.896 V | schematic, release, whole run on a72989d |
+| Correction delay Td | all corners, supply and temperature | 31.9 to 33.1 ns | schematic, clkgen block runs at each point, whole run on a72989d |
+| Centre frequency f0, untrimmed | tt / ss_cold / ff_hot | +0.19% / +0.98% / +0.18% | extracted int1 in the filter, single runs of the ringing bench by `signoff sim` |
+| Q | tt / ss_cold / ff_hot | 18.00 / 27.14 / 22.48 | extracted int1 in the filter, single runs of the ringing bench by `signoff sim` |
+
+The extracted int1 slice is not yet part of the filter's sign-off, because one filter run with it takes 4
+to 5 minutes of CPU. Its Q of 27.14 at ss_cold lies outside the specification's 17 to 23.
+
+## Curves
+
+The step ringing at tt, code 16, with the samples taken 1 ns before p2 ends, from the whole run on
+a72989d:
+
+![Step ringing](ringing_tt.png)
+
+f0 against the trim code at tt, from the trim-range run on e1c0db5:
+
+![Trim range](trim_tt.png)
+
+The differential OTA loop of the integrators, broken at the OTA input behind the summing-node switch, from
+the whole run on a72989d:
+
+![Loop gain](loop_tt.png)
+
+`doc/plots.py` draws these plots from a run's records and writes the run under each of them.
+
+## Output noise
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient run, so the noise row is
+an estimate. The noise bench freezes the phases at the end of each integrator's own phase and integrates
+that integrator's output noise in .noise from 1 kHz to 10 GHz. It then takes each figure as a white
+sequence into that integrator and shapes it by the filter loop. The kT/C noise of the capacitors, mostly C
+and A, is estimated at about 340 uVrms at the output (CHIBIQ architecture, Budgets), so the stretch limit
+of 300 uVrms is not expected to be met at this power.
+
+## Trim procedure
+
+The trim runs once at production test, at 27 C and 1.8 V, and the code is then held over supply and
+temperature. f0 rises with the code, by about 0.21% of f0 a step (1.32 times one LSB of 0.162% of D).
+
+1. Set TRIM to 16 and measure f0 from the step ringing.
+2. Take the common integrator gain error m = (f0 / 2.5 MHz - 1) / 1.32, and move the code down from 16
+   by m over the LSB, rounded and kept within 0 to 31.
+3. Measure f0 at that code and at its neighbour on the side of the remaining error (the next code up if
+   f0 is still low), and keep the code that lands nearer 2.5 MHz.
+4. Store the code, and apply it on the TRIM pins at every power-up while CLR is high.
+
+`chibiq/trim.py` carries out steps 2 and 3 with any f0 measurement. `benches/trim.py` runs it on the
+filter at each process corner and then measures f0 with the chosen code at the held supply and
+temperature, which gives the row `f0_trimmed`. f0 is taken from the ringing after a 0.8 V differential
+input step by a pole-pair fit of 14 samples (`chibiq/fit.py`). A record shorter than 12 samples, a
+growing or non-oscillating record, and an unparsable file are errors.
+
+## Crossing corners
 
 The block benches were also run at the crossing corners by `make crossings` on commit a72989d (ss at
 1.62 V and -40 C with res and cap high and with res and cap low, ff at 1.62 V and 85 C, ff at 1.98 V and
@@ -65,28 +181,47 @@ The block benches were also run at the crossing corners by `make crossings` on c
 | Bias output (uA) / start-up (us) | 14.3 / 0 | 26.1 / 0 | 19.4 / 0 | 20.6 / 0 |
 | Tail margin at the release of CLR (V) | 0.155 | 0.161 | 0.151 | 0.146 |
 
-## Curves
-
-The step ringing at tt, code 16, with the samples taken 1 ns before p2 ends:
-
-![Step ringing](ringing_tt.png)
-
-f0 against the trim code at tt:
-
-![Trim range](trim_tt.png)
-
-The differential OTA loop of the integrators, broken at the OTA input behind the summing-node switch:
-
-![Loop gain](loop_tt.png)
-
-The plots are generated by `doc/plots.py` from the records of the whole run on a72989d (ringing, loop) and of the trim-range run on e1c0db5.
-
 ## Area
 
-The drawn int1 slice (`layout/integ1.tcl`, `make layout`) measures 96,989 um2, of which the MIM array of
-20 x 36 slots at a 6.7 um pitch, with a ring of dummies, takes about 255 um x 200 um. The macro with two
-slices, the bias, the VCMI reference and the clock generator is estimated at 0.21 mm2. The plan's
-budget of 0.06 to 0.08 mm2 of MIM for both slices is exceeded, because the capm spacing rules set the
-slot pitch.
+The drawn int1 slice (`layout/integ1.tcl`, `make layout`) measures 96,989 um2 in `signoff run
+signoff/integ1.toml` on commit e1c0db5. Its MIM array of 20 x 36 slots at a 6.7 um pitch, with a ring of
+dummies, takes about 255 um x 200 um. The MIM of both slices therefore exceeds the budget of 0.06 to
+0.08 mm2 (CHIBIQ architecture, Budgets), because the capm spacing rules set the slot pitch.
+
+Only int1 is drawn, so the area of the macro is an estimate. Int2 is taken as the size of int1, since it
+has the same OTA, switches and trim arrays and about 4% fewer MIM units. The bias, the VCMI reference and the clock generator
+hold 100 MIM slots, which are counted at the int1 array's 71 um2 a slot. Their transistors and resistors
+have 1,305 um2 of drawn W x L, which is scaled by 16.9, the ratio of int1's area outside its array to the
+W x L of its own transistors and resistors.
+
+| Part | Area (um2) | Source |
+|---|---|---|
+| int1 slice | 96,989 | layout, commit e1c0db5 |
+| int2 slice | 96,989 | estimate, equal to int1 |
+| MIM of the bias, VCMI reference and clock generator | 7,100 | estimate |
+| Transistors and resistors of the same blocks | 22,000 | estimate |
+| Macro | about 223,000 (0.22 mm2) | estimate |
+
+The estimate leaves out the wiring between the blocks and the control logic.
 
 ![int1 slice](integ1_layout.png)
+
+## Behavioural model
+
+The behavioural model `model/chibiq.sv` is a real-number SystemVerilog model of the filter's charge
+equations, and it runs in Verilator. It includes the integrator gain error with the OTA input
+capacitance, the settling error with slewing, and the OTA compression curve. Its parameters (A0, gm,
+input capacitance, slew current, output swing curve and capacitor ratios) come from block simulations at
+the same corner. Use it for records that are too long for a transistor-level run, such as linearity and
+long spectra. HD3 is measured with a tone at f0 + 10 kHz, because the third harmonic of a tone at exactly
+fs/4 aliases onto the tone itself. The rows `model_f0` and `hd3` compare the model with the transistors
+and give its linearity.
+
+## Control logic
+
+The control logic `rtl/chibiq_ctrl.sv` sits beside `chibiq` in the macro and drives its TRIM and CLR pins.
+CLR is held high while RST_N is low, and for 32 CLK cycles after RST_N rises or after TRIM_LOAD. While
+CLR is high, the trim register loads TRIM_IN<4:0> on every CLK edge, so each power-up takes the
+production code from the pins and the code never changes while the filter runs. The logic is built by
+the kit's OpenROAD flow on sky130hd at 10 MHz, and its netlist is simulated at transistor level from the
+kit's cells in the top-level testbench.

@@ -157,3 +157,10 @@ Each left-plate transfer gate of C (int1) and A (int2) is now a 40 ohm gate. The
 tt, ss_cold and ff_hot on the extracted slice (limit 1.4355 to 1.4645). The filter's held f0 at ss now spans
 -0.47% to +0.56% over the four held points (`signoff sim signoff/chibiq.toml trim --corner ss_cold`
 at 1.62/1.98 V and -40/85 C), against -0.40% to +0.94% before.
+
+What remains at ss was probed with two more scratch runs of the ringing bench at ss_cold, code 16. With
+a 120 ns clock (every phase 20% longer) f0 reads +0.17% at 1.62 V and -0.54% at 1.98 V, against +0.56%
+and -0.47% at 100 ns. So about 0.4% at 1.62 V is still settling that a longer phase would finish, and
+0.7% between the supply ends does not come from settling. Making every 150 ohm gate of both slices a
+40 ohm gate gave +0.40% at 1.62 V but raised Q at 1.98 V to 26.4, so it was not kept. The slow part at
+1.62 V is not located yet.

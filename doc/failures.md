@@ -164,3 +164,10 @@ and -0.47% at 100 ns. So about 0.4% at 1.62 V is still settling that a longer ph
 0.7% between the supply ends does not come from settling. Making every 150 ohm gate of both slices a
 40 ohm gate gave +0.40% at 1.62 V but raised Q at 1.98 V to 26.4, so it was not kept. The slow part at
 1.62 V is not located yet.
+
+A ringing run at ss_cold with the outputs, OTA inputs and summing nodes saved shows where the slow part
+sits. At 1.62 V each output keeps moving through the whole correct window: V1 rises from 62.3 mV to
+64.0 mV between 20 ns and 3 ns before p1 ends, and V2 from 40.3 mV to 41.8 mV before p2 ends, a creep of
+about 3% of the output's own level. At 1.98 V both outputs stand within 0.05 mV over the same window.
+The creep follows the output level rather than the step of the period, so the next probe is the OTA's
+correct-phase loop and its CMFB at 1.62 V, -40 C.

@@ -171,3 +171,13 @@ sits. At 1.62 V each output keeps moving through the whole correct window: V1 ri
 about 3% of the output's own level. At 1.98 V both outputs stand within 0.05 mV over the same window.
 The creep follows the output level rather than the step of the period, so the next probe is the OTA's
 correct-phase loop and its CMFB at 1.62 V, -40 C.
+
+## Compensation undone by the Y-X switch
+
+The model bench's transistor probe at tt (one 0.72 us transient with int2's X, Y and Q saved) shows the
+differential OTA input X jumping from -52 uV to +41 uV, about -2.1e-3 of the output, when the Y-X gate
+opens at the start of the correct window. Ch then stores that jump rather than the finite-gain error,
+and the correct part leaves the output almost uncorrected. The transistor f0 (-0.25%) and Q (19.35) at
+tt are what an uncompensated pair at A0 near 1130 would give, and most of the model's +0.23% gap to the
+transistors comes from it. The same mechanism is the first suspect for the creep at ss, 1.62 V. The
+mechanism of the jump is not confirmed and the circuit is unchanged.

@@ -16,7 +16,7 @@ test:
 	$(PYTHON) -m pytest -q
 
 # run every sign-off configuration whole; only SIGNOFF PASS is signed off
-signoff: layout
+signoff: layout logic
 	@set -e; for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    /usr/bin/time -f "signoff: $$config took %e s wall, %U s user, %S s system" signoff run $$config; \
@@ -58,3 +58,8 @@ tables:
 
 clean:
 	rm -rf build spec
+
+# place and route the control logic into build/logic
+.PHONY: logic
+logic:
+	$(PYTHON) flow/run.py --out build/logic

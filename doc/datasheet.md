@@ -208,20 +208,59 @@ The estimate leaves out the wiring between the blocks and the control logic.
 
 ## Behavioural model
 
-The behavioural model `model/chibiq.sv` is a real-number SystemVerilog model of the filter's charge
-equations, and it runs in Verilator. It includes the integrator gain error with the OTA input
-capacitance, the settling error with slewing, and the OTA compression curve. Its parameters (A0, gm,
-input capacitance, slew current, output swing curve and capacitor ratios) come from block simulations at
-the same corner. Use it for records that are too long for a transistor-level run, such as linearity and
-long spectra. HD3 is measured with a tone at f0 + 10 kHz, because the third harmonic of a tone at exactly
-fs/4 aliases onto the tone itself. The rows `model_f0` and `hd3` compare the model with the transistors
-and give its linearity.
+The behavioural model `model/chibiq.sv` (module `chibiq_model`) is a real-number SystemVerilog model of
+the filter's charge equations, and it runs in Verilator. Each clock edge ends a phase, and the model
+solves the charge balance of each integrator's hold, integrate and correct parts there. It includes the
+integrator gain error with k' = (Ch + C_X)/D, the settling of each part by slewing and then by the time
+constant of the load over the feedback factor times gm, the OTA compression curve, and the trim code on
+D and B. Use it for records that are too long for a transistor-level run, such as linearity and long
+spectra.
+
+| Port | Type | Description |
+|---|---|---|
+| clk | logic | 10 MHz sampling clock, p1 while high |
+| clr | logic | high clears both integrators |
+| trim | logic [4:0] | trim code, 16 at mid range |
+| vin | real | differential input (V), sampled at the falling edge of clk |
+| vout | real | differential output (V), updated at the rising edge of clk (end of p2) |
+
+The model reads its parameters at time 0 from the file named by `+chibiq_params=FILE`, one name and
+number a line. An unknown name or a garbled line stops the simulation. Without the file the model takes
+the values that the model bench measured at tt. The model bench (`benches/model.py`) simulates the OTA
+and reads the capacitors at the corner it runs at, writes the file, runs the model's ringing and the
+transistor ringing, and prints `f0_diff_pct` for the row `model_f0` and `hd3_dbc` for the stretch row
+`hd3`. HD3 is measured with a tone at f0 + 10 kHz and 0.8 Vpp differential output, because the third
+harmonic of a tone at exactly fs/4 aliases onto the tone itself. Compile the model without
+`-march=native`, for example:
+
+    verilator --binary --timing -j 1 --build-jobs 1 --Mdir build/model \
+        --top-module chibiq_tb model/chibiq.sv model/chibiq_tb.sv
+    build/model/Vchibiq_tb +record=ring.txt +step_v=0.8 +chibiq_params=params.txt
+
+Note that the model follows the compensated integrator of the plan. On transistors the Y-X switch
+disturbs the OTA input when it opens, so the correction is weaker than the model assumes, and the model
+reads f0 about 0.26% above the transistors at tt (design failure notes, "Compensation undone by the Y-X
+switch").
 
 ## Control logic
 
-The control logic `rtl/chibiq_ctrl.sv` sits beside `chibiq` in the macro and drives its TRIM and CLR pins.
-CLR is held high while RST_N is low, and for 32 CLK cycles after RST_N rises or after TRIM_LOAD. While
-CLR is high, the trim register loads TRIM_IN<4:0> on every CLK edge, so each power-up takes the
-production code from the pins and the code never changes while the filter runs. The logic is built by
-the kit's OpenROAD flow on sky130hd at 10 MHz, and its netlist is simulated at transistor level from the
-kit's cells in the top-level testbench.
+The control logic `rtl/chibiq_ctrl.sv` (module `chibiq_ctrl`) sits beside `chibiq` in the macro and
+drives its TRIM and CLR pins.
+
+| Port | Direction | Description |
+|---|---|---|
+| CLK | input | 10 MHz clock, the filter's CLK |
+| RST_N | input | asynchronous reset, active low |
+| TRIM_LOAD | input | a high level at a CLK edge restarts the clear and loads a new code |
+| TRIM_IN<4:0> | input | production trim code |
+| CLR | output | to the filter's CLR |
+| TRIM<4:0> | output | to the filter's TRIM pins |
+
+CLR is high while RST_N is low and for 32 CLK cycles after RST_N rises, the release of RST_N passing
+through a two-stage synchroniser that counts as two of those cycles. A TRIM_LOAD restarts the 32 cycles.
+While CLR is high, the trim register loads TRIM_IN on every rising CLK edge except the last edge of the
+clear, so the code settles one period before CLR falls and never changes while the filter runs. While
+RST_N is low, TRIM holds code 16 and loads nothing, so a known code stands from the first instant of reset. The logic is taken through the kit's OpenROAD flow on
+sky130hd at 10 MHz by `flow/run.py` (`make logic`), and the power-up testbench (`benches/powerup.py`)
+simulates its routed netlist at transistor level from the kit's cells, driving the transistor filter
+through a supply ramp, reset and the clear at every corner.

@@ -55,7 +55,11 @@ gives the failing case, its severity, the fix taken and the test or run that cov
        -(Ch + C_X)/D mu, not -(Ch/D) mu.
      - moderate
      - The budget and the model use k' = (Ch + C_X)/D, with C_X from the OTA operating point.
-     - ``model_f0`` row, *later* (the model is not built).
+     - ``model_f0`` row from the ``model`` bench at tt, where the model takes C_X from the OTA's own
+       run (+0.26% against the transistors in ``signoff sim`` on commit 46a92e5); ``tests/test_model.py``
+       compares the model at A0 = 100 and 316 with equation 5 of the first reference and the plan's pole
+       equation. The transistor circuit's correction is weaker than the model's, because the Y-X switch
+       disturbs X when it opens (design failure notes).
    * - DR5
      - With a 40 dB floor on A0 the trim point and a held point could differ by 0.26% of f0, and a
        one-shot code choice lands up to 0.16% away.
@@ -68,22 +72,26 @@ gives the failing case, its severity, the fix taken and the test or run that cov
      - A trim register that resets to code 16 loses the production code at every power-up.
      - moderate
      - The register loads TRIM_IN on every CLK edge while CLR is high.
-     - Logic bench reset case, *later*.
+     - ``logicbench`` (row ``logic_bench``): after reset with TRIM_LOAD low the code equals TRIM_IN;
+       the Icarus reset test fails on any unknown output. ``powerup`` rows ``powerup_code`` at every
+       corner with the routed logic at transistor level.
    * - DR7
      - A trim code applied on a sampling edge steps V2 and can pass through code 0 or 31.
      - minor
      - A new code is applied only while CLR is high.
-     - Logic bench, *later*.
+     - ``logicbench``: the code never changes while CLR is low, and the last edge of the clear loads
+       nothing; planted fault ``trim_load_ignores_clr`` (5 failed checks in a copy, run by hand).
    * - DR8
      - CLR held 8 cycles releases before the bias has settled.
      - minor
      - CLR is held 32 cycles (3.2 us).
-     - Logic bench and top-level power-up run, *later*.
+     - ``logicbench`` counts 32 cycles; ``powerup`` row ``powerup_clear`` at every corner.
    * - DR9
      - The MIM area was underestimated at 0.045 mm2.
      - minor
      - 0.06 to 0.08 mm2 in the budget.
-     - Measured area of the drawn slice, *later*.
+     - Area of the drawn int1 slice, 101,490 um2 in ``signoff run signoff/integ1.toml`` on commit
+       bf92468, so about 0.1 mm2 a slice.
    * - DR10
      - A cascaded second biquad on the same phases would sample the first while it holds.
      - minor

@@ -99,8 +99,10 @@ Run the measurement tests and the whole sign-off of every configuration in `sign
 
     make check
 
-`make check` needs ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest
-(matplotlib for `doc/plots.py`), and `signoff`, the project's sign-off tool. The measurement code
+`make check` needs ngspice 45, Magic, Netgen and KLayout, Verilator 5 and Icarus Verilog 12 or later,
+Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under
+`$PDK_ROOT`, Python 3 with numpy and pytest (matplotlib for `doc/plots.py`), and `signoff`, the
+project's sign-off tool. The measurement code
 needs no scipy, so none is installed. The last line of each sign-off run is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
@@ -133,6 +135,8 @@ The benches drive CLK through 50 ohm with 1 ns edges, INP and INN through 1 kohm
 | `ip/integ1.spice`, `ip/integ2.spice` | one integrator slice each: OTA, CMFB, switches, hold load, D or B with two trim arrays, Ch, input capacitors |
 | `ip/chibiq.spice` | the filter with the ports above |
 | `layout/integ1.tcl` | the int1 slice drawn in Magic from the kit's generators |
+| `model/chibiq.sv` | real-number behavioural model of the charge equations, for Verilator |
+| `rtl/chibiq_ctrl.sv` | control logic that drives CLR and TRIM, with `flow/run.py` taking it through OpenROAD on sky130hd |
 
 The summing nodes run at VCMI, about 0.93 V at tt, 0.96 V at ss_cold and 0.90 V at ff_hot, which keeps
 each input pair's tail at least 0.15 V above saturation. The right plates of A, C and I reset to VCMI and
@@ -180,8 +184,9 @@ measures the neighbouring code on the side of the remaining error and keeps the 
 |---|---|
 | `ip/` | the circuit, one block a file |
 | `benches/` | ngspice decks, the command benches (`trim.py`, `trimrange.py`, `loop.py`, `noise.py`, `tddrift.py`) and the crossing corners (`crossings.toml`) |
-| `chibiq/` | measurement and trim code |
+| `chibiq/` | measurement, trim and model-parameter code |
+| `model/`, `rtl/`, `flow/` | the behavioural model, the control logic and its OpenROAD flow script |
 | `layout/` | the Magic script of the int1 slice and the merge of its extracted netlist |
-| `tests/` | pytest tests; `tests/cases/` holds the inputs the project writes, `tests/faults/` the planted faults |
+| `tests/` | pytest tests, the logic's testbenches in `tests/logic/`; `tests/cases/` holds the inputs the project writes, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations of the filter (`chibiq.toml`) and the drawn slice (`integ1.toml`), the locked limits and the pending list |
-| `doc/` | datasheet, design review table and design failure notes |
+| `doc/` | datasheet, design review table, design failure notes, the table generator and the figures of the last whole run in `doc/results/` |

@@ -181,3 +181,14 @@ and the correct part leaves the output almost uncorrected. The transistor f0 (-0
 tt are what an uncompensated pair at A0 near 1130 would give, and most of the model's +0.23% gap to the
 transistors comes from it. The same mechanism is the first suspect for the creep at ss, 1.62 V. The
 mechanism of the jump is not confirmed and the circuit is unchanged.
+
+## OTAs dead after a fast supply ramp at ss_cold
+
+The power-up bench, which ramps the supply in 0.2 us and lets the routed control logic reset and clear
+the filter, gave f0 -13.6% and Q 0.96 at ss_cold, against -0.43% and -0.27% at tt and ff_hot. Its saved
+nodes show both OTAs in a zero-current state: folding nodes and tail at 0 V, vbp at 1.06 V and vcn at
+0.49 V. A 1 us ramp fails the same way, and the same filter started from an operating point rings
+normally. The weak follower xkickp, which lifts vcn while vbp stands a threshold above it, gets only
+about 0.57 V of gate drive at -40 C. The startup bench loads bias_cgm with diodes and never sees the OTAs'
+own bias, so the row bias_startup could not catch this. The circuit is not mended yet, and the row
+powerup_f0 stands open.

@@ -14,6 +14,7 @@ sim:
 # run the measurement tests
 test:
 	$(PYTHON) -m pytest -q
+	$(PYTHON) doc/tables.py --check
 
 # run every sign-off configuration whole; only SIGNOFF PASS is signed off
 signoff: layout logic

@@ -87,12 +87,10 @@ def read_parameters(path):
 def read_swing(path):
     """Differential input and output of the OTA's DC sweep (wrdata: sweep, vin, vout)."""
     try:
-        data = load_columns(path, 3)
+        _, vin, vout = load_columns(path, 3)
     except FitError as error:
         raise ModelError(str(error)) from None
-    if data.shape[0] < 2 or not np.all(np.isfinite(data)):
-        raise ModelError(f"{path}: expected rows of 3 finite columns")
-    return data[:, 1], data[:, 2]
+    return vin, vout
 
 
 def swing_curve(vin, vout, span=SWING_SPAN_V):

@@ -134,19 +134,20 @@ gives the failing case, its severity, the fix taken and the test or run that cov
    * - F4
      - One held point at ff_hot sat at +0.49%, leaving no room for the extracted slice.
      - moderate
-     - Td no longer drifts with the process (31.9 to 33.1 ns at every point), which removes the
-       window change between the trim point and the held points. In the whole run on commit a72989d
-       ff_hot stays within -0.08% to +0.19% and tt within -0.26% to +0.31%, but ss_cold reads +0.94%
-       at 1.62 V and -40 C, so the 0.3% target is not met at tt or ss_cold.
-     - Row ``f0_trimmed`` at 12 points, listed in ``signoff/pending``.
+     - Td no longer drifts with the process, and the left-plate transfer gates of C and A are 40 ohm
+       gates, because a 150 ohm gate at mid-supply left the integrate part unsettled at ss, 1.62 V. In the
+       whole run on commit 63fd037 the held f0 spans -0.23% to +0.18% at tt, -0.03% to +0.22% at ff_hot
+       and -0.47% to +0.56% at ss_cold, so ss_cold still misses at 1.62 V, -40 C and the 0.3% target is
+       not met there.
+     - Row ``f0_trimmed`` at 12 points, listed in ``signoff/pending`` with three attempts.
    * - F5
      - One f0 run took 114 s of CPU and the whole run 243 CPU minutes.
      - moderate
-     - The step follows the release of CLR by 30 ns and the fit takes 14 samples, so the record is
-       2.01 us instead of 3.05 us, with f0 within 0.001% and Q within 0.002 of the long record at tt.
-       The tolerances were compared with a reltol = 1e-5 run at tt only. The new clock generator
-       and the VCMI reference raised the cost of a run again, and the extracted slice is too slow
-       for the whole run.
+     - The record is 2.01 us instead of 3.05 us, with f0 within 0.001% and Q within 0.002 of the long
+       record at tt. Looser time-step settings, a higher iteration limit and Gear integration were tried
+       and not kept (design failure notes). The clock generator, the VCMI reference, the model and the
+       transistor-level power-up bench raised the cost again. The whole run on commit 63fd037 took
+       5019 s wall and 424 CPU minutes, so the goal is not met.
      - CPU and wall time of the whole run, recorded in the README.
    * - F6
      - A slow drift under the ringing is read as extra damping by a two-pole fit.

@@ -346,3 +346,11 @@ def test_capacitors_need_every_figure():
     del figures["trim_31_ff"]
     with pytest.raises(model.ModelError):
         model.capacitors(figures)
+
+
+def test_read_swing_takes_input_and_output_columns(tmp_path):
+    path = tmp_path / "swing.txt"
+    path.write_text("0 0.001 0.5\n1 0.002 0.6\n2 0.003 0.7\n")
+    vin, vout = model.read_swing(path)
+    assert list(vin) == [0.001, 0.002, 0.003]
+    assert list(vout) == [0.5, 0.6, 0.7]

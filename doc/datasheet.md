@@ -217,8 +217,8 @@ The block benches were also run at the crossing corners by `make crossings` on c
 
 ## Area
 
-The drawn int1 slice (`layout/integ1.tcl`, `make layout`) measures 96,989 um2 in `signoff run
-signoff/integ1.toml` on commit e1c0db5. Its MIM array of 20 x 36 slots at a 6.7 um pitch, with a ring of
+The drawn int1 slice (`layout/integ1.tcl`, `make layout`) measures 101,490 um2 in `signoff run
+signoff/integ1.toml` on commit bf92468, after its left-plate transfer gates grew to 40 ohm (96,989 um2 before). Its MIM array of 20 x 36 slots at a 6.7 um pitch, with a ring of
 dummies, takes about 255 um x 200 um. The MIM of both slices therefore exceeds the budget of 0.06 to
 0.08 mm2 (CHIBIQ architecture, Budgets), because the capm spacing rules set the slot pitch.
 
@@ -230,11 +230,11 @@ W x L of its own transistors and resistors.
 
 | Part | Area (um2) | Source |
 |---|---|---|
-| int1 slice | 96,989 | layout, commit e1c0db5 |
-| int2 slice | 96,989 | estimate, equal to int1 |
+| int1 slice | 101,490 | layout, commit bf92468 |
+| int2 slice | 101,490 | estimate, equal to int1 |
 | MIM of the bias, VCMI reference and clock generator | 7,100 | estimate |
 | Transistors and resistors of the same blocks | 22,000 | estimate |
-| Macro | about 223,000 (0.22 mm2) | estimate |
+| Macro | about 232,000 (0.23 mm2) | estimate |
 
 The estimate leaves out the wiring between the blocks and the control logic.
 

@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from chibiq import model  # noqa: E402
 from chibiq.fit import FitError, fit_pole_pair  # noqa: E402
-from chibiq.sim import RINGING_SAMPLES, RINGING_START_S, ROOT, SimError, figures, measure_f0, run_deck  # noqa: E402
+from chibiq.sim import RINGING_SAMPLES, RINGING_START_S, ROOT, SimError, deck_text, figures, measure_f0, run_deck  # noqa: E402
 from chibiq.trim import CODE_CENTRE, F0_TARGET_HZ  # noqa: E402
 
 OTA_DECK = ROOT / "benches" / "model_ota.sp"
@@ -42,13 +42,13 @@ def log(line):
 def block_parameters(header, netlist, folder):
     """Model parameters from the OTA and capacitor runs at this corner."""
     log("model: OTA gain, transconductance, input capacitance, slew current and swing curve")
-    ota_folder = run_deck(model_deck(OTA_DECK.read_text(), header, netlist), folder / "ota")
+    ota_folder = run_deck(deck_text(OTA_DECK.read_text(), header, netlist), folder / "ota")
     ota = figures(ota_folder)
     swing = model.swing_curve(*model.read_swing(ota_folder / "swing.txt"))
 
     log("model: slice capacitors and trim LSB")
     body = model.capacitor_deck(model.slice_capacitors())
-    caps = model.capacitors(figures(run_deck(model_deck("CHIBIQ slice capacitors\n" + body, header, netlist),
+    caps = model.capacitors(figures(run_deck(deck_text("CHIBIQ slice capacitors\n" + body, header, netlist),
                                                  folder / "caps")))
 
     try:
@@ -61,11 +61,6 @@ def block_parameters(header, netlist, folder):
     extra = {"a0_dc_db": 20 * math.log10(swing["a0"]),
              "compression_0p4v_pct": (1 - model.compression(swing["k2"], swing["k4"], 0.4)) * 100}
     return values, extra
-
-
-def model_deck(text, header, netlist):
-    title, _, rest = text.partition("\n")
-    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
 
 
 def model_ringing(executable, parameters, folder):

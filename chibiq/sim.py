@@ -36,16 +36,21 @@ def header_at(text, temp=None, vdd=None):
     return text
 
 
-def bench_deck(path, header, netlist, params=None):
-    """A plain bench deck with the given header and cells, and its .param lines set."""
-    path = Path(path)
-    title, _, rest = path.read_text().partition("\n")
+def deck_text(text, header, netlist, params=None, source="deck"):
+    """Deck text with the given header and cells, and its .param lines set."""
+    title, _, rest = text.partition("\n")
     for name, value in (params or {}).items():
         rest, count = re.subn(rf"^\.param {name}=\S+", f".param {name}={value}", rest, flags=re.M)
         if count != 1:
-            raise SimError(f"{path}: no '.param {name}=' line to set")
+            raise SimError(f"{source}: no '.param {name}=' line to set")
     rest = rest.replace("$ROOT", str(ROOT))
     return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
+
+
+def bench_deck(path, header, netlist, params=None):
+    """A plain bench deck with the given header and cells, and its .param lines set."""
+    path = Path(path)
+    return deck_text(path.read_text(), header, netlist, params, path)
 
 
 def ringing_deck(header, netlist, code):

@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from chibiq import fit  # noqa: E402
-from chibiq.sim import SimError, run_deck  # noqa: E402
+from chibiq.sim import SimError, drop_supplied, run_deck  # noqa: E402
 from flow import netlist_spice, run as flow_run  # noqa: E402
 
 FLOW_WORK = ROOT / "build" / "logic"
@@ -120,10 +120,11 @@ def deck(header, netlist, ctrl, ports):
 
     pins = [f"rti{bit} trim_in{bit} {'vdd' if (TRIM_CODE >> bit) & 1 else '0'} 1k" for bit in range(5)]
     wires = [f"cw{net} {net} 0 {LOGIC_WIRE}" for net in ["clr"] + [f"trim{bit}" for bit in range(5)]]
-    return DECK.format(header=header, netlist=netlist, root=ROOT, ctrl=ctrl, ramp=RAMP_S, clock=CLOCK_START_S,
+    text = DECK.format(header=header, netlist=netlist, root=ROOT, ctrl=ctrl, ramp=RAMP_S, clock=CLOCK_START_S,
                        release=RESET_RELEASE_S, release_end=RESET_RELEASE_S + 1e-9, pins="\n".join(pins),
                        step=STEP_S, step_end=STEP_S + 1e-9, ctrl_nodes=" ".join(nodes[port] for port in ports),
                        wires="\n".join(wires), stop=STOP_S)
+    return drop_supplied(text, netlist)
 
 
 def crossings(time, signal, threshold, rising):

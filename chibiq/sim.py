@@ -36,6 +36,29 @@ def header_at(text, temp=None, vdd=None):
     return text
 
 
+def supplied_cells(netlist):
+    """Names of the subcircuits that a netlist file defines, in lower case."""
+    try:
+        text = Path(netlist).read_text(errors="replace")
+    except OSError as error:
+        raise SimError(f"cannot read the cells in {netlist}: {error.strerror}") from None
+    return {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, flags=re.M | re.I)}
+
+
+def drop_supplied(text, netlist):
+    """Deck text without its includes of project cells that the netlist already holds."""
+    # the sign-off netlist may hold a cell as extracted from its layout, which must win
+    supplied = supplied_cells(netlist)
+    pattern = re.compile(rf"^\.include\s+{re.escape(str(ROOT))}/ip/(\w+)\.spice\s*$", re.I)
+    kept = []
+    for line in text.splitlines():
+        match = pattern.match(line)
+        if match and match.group(1).lower() in supplied:
+            continue
+        kept.append(line)
+    return "\n".join(kept) + ("\n" if text.endswith("\n") else "")
+
+
 def deck_text(text, header, netlist, params=None, source="deck"):
     """Deck text with the given header and cells, and its .param lines set."""
     title, _, rest = text.partition("\n")
@@ -43,7 +66,7 @@ def deck_text(text, header, netlist, params=None, source="deck"):
         rest, count = re.subn(rf"^\.param {name}=\S+", f".param {name}={value}", rest, flags=re.M)
         if count != 1:
             raise SimError(f"{source}: no '.param {name}=' line to set")
-    rest = rest.replace("$ROOT", str(ROOT))
+    rest = drop_supplied(rest.replace("$ROOT", str(ROOT)), netlist)
     return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
 
 

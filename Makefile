@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: sim test signoff check blocks crossings trimrange layout layout-plot tables clean
 
 # simulate the filter at tt and print f0, Q and gain
-sim:
+sim: layout
 	signoff sim $(CONFIG) ringing --corner tt
 	signoff sim $(CONFIG) tone --corner tt
 

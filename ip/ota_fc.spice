@@ -32,8 +32,13 @@ xrfilt ibias vbref vss sky130_fd_pr__res_high_po w=0.69 l=20 $ 10 kOhm, filters 
 * This follower then lifts vcn. Once biased its Vgs is below -0.1 V at every corner.
 xkick vdd ibias vcn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, off in operation
 * vbp and vcn can also hold each other off (vbp 1.1 V, vcn 0.43 V in a mismatch sample). This
-* follower lifts vcn whenever vbp stands a threshold above it, and has Vgs near 0 once biased.
+* follower lifts vcn whenever vbp stands a threshold above it, and is off once biased.
 xkickp vdd vbp vcn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, standard Vt so it stays off at vbp = vcn
+* After a fast supply ramp at ss, -40 C the same state (vbp 1.06 V, vcn 0.49 V) leaves xkickp
+* too little gate drive. Both folding nodes sit at 0 V there, so this pair feeds vcn from the
+* supply. Once biased the folding nodes stay within 0.4 V of the supply and the pair is off.
+xstartp start_mid fold_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ standard Vt, under 0.1 nA at Vsg 0.4 V
+xstartn vcn fold_n start_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ in series, so one side slewing low cannot kick
 
 * tail-referred cascode bias
 * vcn is one diode above the tail node, so every NMOS mirror runs at the Vds of the tail

@@ -13,6 +13,7 @@ set size {
     ref      {nlvt 3    0.25 3}
     kick     {nlvt 0.42 1    1}
     kickp    {n    0.42 1    1}
+    start    {p    0.42 1    1}
     vcisrc   {p    3.45 0.35 1}
     vcndio   {nlvt 1.5  0.25 1}
     pref     {p    3.45 0.35 2}
@@ -391,6 +392,8 @@ proc ota {inp inn outp outn cmfb vbref ibias} {
     mos ota.psink psink $vbref vss psink_mid
     mos ota.vcpdio vcpdio vcp_top vdd vcp_top
     mos ota.vcpsink vcpsink $vbref vss vcp
+    mos ota.startp start fold_p vdd start_mid
+    mos ota.startn start fold_n start_mid vcn
     poly_resistor ota.rfilt filter $ibias $vbref
     poly_resistor ota.rvci vci vci vcn
     poly_resistor ota.rvcp vcp vcp_top vcp

@@ -38,7 +38,7 @@ The filter (`signoff/chibiq.toml`), from the clean-clone run of .ci/run on commi
 |---|---|---|---|---|---|---|
 | f0_trimmed | -0.5 to 0.5 % | -0.2329 to +0.1831 | -0.4669 to +0.5557 | -0.0322 to +0.2184 | schematic | open, missed |
 | f0_untrimmed | -3 to 3 % | -0.2801 | +0.5557 | +0.0098 | schematic | met |
-| q | 17 to 23 | 20.063 | 22.03 | 20.346 | schematic | met |
+| q | 17 to 23 | 20.063 | 22.03 | 20.346 | schematic | open, met |
 | passband_gain | -1 to 1 dB |  |  |  |  | not measured |
 | trim_range_low | at most -3 % | -3.2862 |  |  | schematic | met |
 | trim_range_high | at least 3 % | 3.3482 |  |  | schematic | met |
@@ -66,7 +66,7 @@ The filter (`signoff/chibiq.toml`), from the clean-clone run of .ci/run on commi
 | tail_margin (own) | at least 0.1 V | 0.17735 | 0.15458 | 0.18946 | schematic | met |
 | ycm_step (own) | at most 10 mV | 1.1998 | 2.7831 | 4.2853 | schematic | met |
 | ota_a0 (own) | at least 50 dB | 61.053 | 62.719 | 57.935 | schematic | met |
-| powerup_f0 (own) | -3 to 3 % | -0.4379 | -13.55 | -0.2635 | schematic | open, missed |
+| powerup_f0 (own) | -3 to 3 % | -0.4379 | -13.55 | -0.2635 | schematic | missed |
 | powerup_code (own) | 0 to 0 | 0 | 0 | 0 | schematic | met |
 | powerup_clear (own) | 32 to 32 | 32 | 32 | 32 | schematic | met |
 

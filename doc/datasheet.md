@@ -93,7 +93,7 @@ From the clean-clone run of .ci/run on commit 63fd037, 2026-12-23, configuration
 |---|---|---|---|---|---|---|---|
 | f0_trimmed | Trimmed f0 error from 2.5 MHz, code chosen at 27 C and 1.8 V, held over supply and temperature | -0.5 to 0.5 % | +0.5557 % | ss_cold, 1.62 V, -40 C | -0.4669 to +0.5557 | schematic | open, missed |
 | f0_untrimmed | Untrimmed f0 error from 2.5 MHz at mid code, inside the trim range | -3 to 3 % | +0.5557 % | ss_cold | -0.2801 to +0.5557 | schematic | met |
-| q | Quality factor from the step ringing | 17 to 23 | 22.03 | ss_cold | 20.063 to 22.03 | schematic | met |
+| q | Quality factor from the step ringing | 17 to 23 | 22.03 | ss_cold | 20.063 to 22.03 | schematic | open, met |
 | passband_gain | Gain of a 2.5 MHz tone at 0.8 Vpp differential output, mid code | -1 to 1 dB |  |  |  |  | not measured |
 | trim_range_low | f0 at code 0 relative to code 16 | at most -3 % | -3.2862 % | tt |  | schematic | met |
 | trim_range_high | f0 at code 31 relative to code 16 | at least 3 % | 3.3482 % | tt |  | schematic | met |
@@ -128,7 +128,7 @@ From the clean-clone run of .ci/run on commit 63fd037, 2026-12-23, configuration
 | tail_margin | Input pair tail Vds less Vdsat, worse OTA, at the release of CLR and one period later | at least 0.1 V | 0.15458 V | ss_cold | 0.15458 to 0.18946 | schematic | met |
 | ycm_step | Move of either slice's summing-node common mode in the first period after the release of CLR | at most 10 mV | 4.2853 mV | ff_hot | 1.1998 to 4.2853 | schematic | met |
 | ota_a0 | OTA DC gain with its CMFB, inputs at VCMI and outputs at VCM | at least 50 dB | 57.935 dB | ff_hot | 57.935 to 62.719 | schematic | met |
-| powerup_f0 | Ringing f0 error from 2.5 MHz after a supply ramp, reset and clear by the routed logic, code 15 from TRIM_IN | -3 to 3 % | -13.55 % | ss_cold | -13.55 to -0.2635 | schematic | open, missed |
+| powerup_f0 | Ringing f0 error from 2.5 MHz after a supply ramp, reset and clear by the routed logic, code 15 from TRIM_IN | -3 to 3 % | -13.55 % | ss_cold | -13.55 to -0.2635 | schematic | missed |
 | powerup_code | Code at the filter's TRIM pins during the ringing less the code on TRIM_IN | 0 to 0 | 0 | ff_hot |  | schematic | met |
 | powerup_clear | CLK edges from the release of RST_N to the fall of CLR, routed logic at transistor level | 32 to 32 | 32 | ff_hot |  | schematic | met |
 

@@ -190,5 +190,59 @@ nodes show both OTAs in a zero-current state: folding nodes and tail at 0 V, vbp
 0.49 V. A 1 us ramp fails the same way, and the same filter started from an operating point rings
 normally. The weak follower xkickp, which lifts vcn while vbp stands a threshold above it, gets only
 about 0.57 V of gate drive at -40 C. The startup bench loads bias_cgm with diodes and never sees the OTAs'
-own bias, so the row bias_startup could not catch this. The circuit is not mended yet, and the row
-powerup_f0 stands open.
+own bias, so the row bias_startup could not catch this.
+
+The state belongs to the OTA's own bias loop, not to bias_cgm. At ss, -40 C the PMOS sources need about
+1.2 V of gate drive (vbp is 0.41 V in operation on a 1.62 V supply), so with vbp near 1 V xvcisrc feeds
+vcn nothing, and xpsinkc, whose gate is vcn, cannot pull vbp down. A scratch testbench with one OTA, its
+CMFB, bias_cgm and vcmi_ref, run with `signoff sim` from a scratch configuration, holds that state at
+ss, 1.62 V, -40 C after ramps of 0.2 us, 1 us and 20 us and after a supply stepped from 0 V. The OTA then
+draws 7 uA with vbp at 0.94 V and vcn at 0.44 V. At tt, ff_hot and the crossings (ss, 1.98 V, -40 C and
+ff, 1.62 V, 85 C) it started.
+
+Only in that state do both folding nodes sit at 0 V. In operation they stay within 0.4 V of the supply.
+Two weak standard-Vt pfets in series (xstartp, xstartn), gated by fold_p and fold_n, now feed vcn from
+the supply while both folding nodes are low. Because the pair is in series, one folding node pulled low
+by slewing cannot turn it on. Both are drawn in the int1 slice beside the bias devices. The scratch
+testbench and the sign-off benches, all run with the pair in place, give these results:
+
+| Check | Result |
+|---|---|
+| OTA after ramps of 0.2 us, 1 us and 20 us and a step, at all five corners | folding nodes up within 0.3 us of the end of the supply edge, and every bias node within 0.5 mV (ramps) or 2.2 mV (step) of its operating point 5 us after it |
+| 30 mismatch samples at tt (0.2 us ramp and step) and at ss_cold (0.2 us ramp) | every sample started within 0.36 us |
+| Pair current in operation, all five corners | 3 pA to 63 pA (63 pA at ff_hot) |
+| vbp, vcn and vci against the circuit without the pair, all five corners | within 0.2 mV |
+| `signoff sim signoff/chibiq.toml ota_ac` at tt, ss_cold, ff_hot | A0 61.05, 62.72 and 57.94 dB, phase margin within 0.02 deg of before |
+| `signoff sim signoff/chibiq.toml startup` at tt, ss_cold, ff_hot | settles in 0 us |
+| `signoff sim signoff/chibiq.toml ringing --corner ss_cold` | f0 +0.553%, Q 22.04 |
+| `signoff sim signoff/chibiq.toml powerup --corner ss_cold` | f0 +0.405%, Q 22.90, code 15, 32 clear cycles |
+| `signoff run signoff/integ1.toml` after `make layout` | SIGNOFF PASS, c_gain 1.4538, 1.4578 and 1.4565, 101,850 um2 |
+
+The pair was not run in the whole power-up bench at tt and ff_hot.
+
+Before the pair was added, the filter with the extracted int1 slice also failed to ring at ss_cold when
+its transient started from the operating point at reltol = 1e-5 (f0 -71.8% with the default solver,
+-79.9% with KLU, Q below 0.4): the operating point itself can land in the zero-current state. With the
+pair, the same run at 1e-5 with KLU rings (f0 +0.661%, Q 24.92, `signoff sim` of a scratch copy of the
+configuration on the working tree after the pair was merged).
+
+## Sign-off tolerances on the extracted slice
+
+The tolerances chosen on the schematic (reltol = 2e-4, default sparse solver) do not hold on the extracted
+int1 slice, whose 2,500 coupling capacitors link most of its 86 nets. Ringing runs of the filter with
+that slice at tt, before the start-up pair, gave:
+
+| Options | f0 error | Q | CPU |
+|---|---|---|---|
+| reltol = 1e-5 | -0.117% | 19.748 | 679 s |
+| reltol = 1e-5, KLU | -0.117% | 19.747 | 358 s |
+| reltol = 5e-5 | -0.115% | 19.751 | 410 s |
+| reltol = 5e-5, KLU | -0.116% | 19.755 | 219 s |
+| reltol = 2e-4 | +0.041% | 18.436 | 306 s |
+| reltol = 2e-4, KLU | +0.033% | 19.593 | 149 s |
+
+At ff_hot, 5e-5 with KLU gave -0.117% and 19.804 against -0.115% and 19.805 at 1e-5 with KLU. After the
+start-up pair was merged, tt gave -0.118% and 19.760 against -0.118% and 19.761, and ss_cold +0.668% and
+24.918 against +0.661% and 24.915. The 2e-4 runs take about a third of the time points of the 1e-5 runs.
+Why the extracted slice needs the finer steps and the schematic does not was not traced. The sign-off now runs every simulation at reltol = 5e-5 with KLU. The KLU operating-point failure
+recorded above was met on an earlier circuit, without the start-up pair, and its cause was not found.

@@ -76,6 +76,7 @@ class Configuration:
     rows: list
     benches: set
     typical: str = ""
+    extracted: dict = dataclasses.field(default_factory=dict)
 
     def is_size(self, row):
         return row.figure.rpartition(".")[2].lower() in SIZES and row.bench not in self.benches
@@ -127,7 +128,7 @@ def load_configuration(path, root=ROOT):
     parts = [(root / name, _read_toml(root / name), False) for name in ([included] if isinstance(included, str) else included)]
     parts.append((path, main, True))
 
-    corners, rows, benches, typical = [], [], set(), []
+    corners, rows, benches, typical, bench_entries, extracted_cells = [], [], set(), [], [], []
     for part, data, own in parts:
         for corner in data.get("corner", []):
             corners.append(corner["name"])
@@ -135,6 +136,8 @@ def load_configuration(path, root=ROOT):
                 typical.append(corner["name"])
         rows += [_row(entry, own, part) for entry in data.get("spec", [])]
         benches |= {bench["name"] for bench in data.get("bench", [])}
+        bench_entries += data.get("bench", [])
+        extracted_cells += [cell["name"] for cell in data.get("cell", []) if cell.get("extracted")]
 
     names = [row.name for row in rows]
     if duplicated := sorted({name for name in names if names.count(name) > 1}):
@@ -145,7 +148,25 @@ def load_configuration(path, root=ROOT):
         raise TableError(f"{path}: rows name corners that are not defined: {', '.join(unknown)}")
 
     # mismatch rows without corners of their own run at the first typical corner, else the first
-    return Configuration(path.name.removesuffix(".toml"), corners, rows, benches, (typical or corners)[0])
+    return Configuration(path.name.removesuffix(".toml"), corners, rows, benches, (typical or corners)[0],
+                         extracted_by_bench(bench_entries, extracted_cells, root))
+
+
+def extracted_by_bench(entries, cells, root=ROOT):
+    """{bench: extracted cells it simulates}, from a command bench's cell list or a deck's includes."""
+    found = {}
+    for entry in entries if cells else []:
+        listed = entry.get("cell", [])
+        listed = [listed] if isinstance(listed, str) else listed
+        if "deck" in entry:
+            try:
+                text = (root / entry["deck"]).read_text()
+            except OSError as error:
+                raise TableError(f"{root / entry['deck']}: cannot read ({error.strerror})") from None
+            listed = [cell for cell in cells if re.search(rf"^\.include\s+\S*/ip/{cell}\.spice\s*$", text, re.M | re.I)]
+        if used := [cell for cell in cells if cell in listed]:
+            found[entry["name"]] = used
+    return found
 
 
 def configuration_paths(root=ROOT):
@@ -373,8 +394,12 @@ def status(results, row):
     return word
 
 
-def source_text(values):
-    return " and ".join(dict.fromkeys(value.source for value in values))
+def source_text(values, row=None, configuration=None):
+    """The netlists of a row's values; a schematic run with an extracted cell in it says so."""
+    cells = configuration.extracted.get(row.bench, []) if configuration and row else []
+    sources = [f"{source}, {' and '.join(cells)} extracted" if cells and source == "schematic" else source
+               for source in dict.fromkeys(value.source for value in values)]
+    return " and ".join(sources)
 
 
 # Tables
@@ -397,7 +422,7 @@ def corner_table(results):
             runs_here = corner in configuration.corners_of(row)
             cells.append(span_text(row, here) if here else "not measured" if values and runs_here else "")
         name = f"{row.name} (own)" if row.own and any(not other.own for other in configuration.rows) else row.name
-        lines.append([name, limit_text(row), *cells, source_text(values), status(results, row)])
+        lines.append([name, limit_text(row), *cells, source_text(values, row, configuration), status(results, row)])
     return _table(["Row", "Limit", *configuration.corners, "Source", "Status"], lines)
 
 
@@ -413,7 +438,8 @@ def worst_table(results, rows):
             cells = [figure, where_text(found.where), spread]
         else:
             cells = ["", "", ""]
-        lines.append([row.name, row.about or row.name, limit_text(row), *cells, source_text(values), status(results, row)])
+        lines.append([row.name, row.about or row.name, limit_text(row), *cells,
+                      source_text(values, row, results.configuration), status(results, row)])
     return _table(["Row", "Parameter", "Limit", "Worst", "At", "Range", "Source", "Status"], lines)
 
 

@@ -332,7 +332,7 @@ def test_project_configurations_read():
             state = tables.status(results, row)
             assert state.startswith("open") == (tables.pending_reason(results.pending, results.configuration.name, row.name)
                                                 is not None)
-    assert "| f0_trimmed | -0.5 to 0.5 % | -0.25 to +0.3 | -0.4 to +0.9 | -0.1 to +0.2 | schematic |" in block
+    assert "| f0_trimmed | -0.5 to 0.5 % | -0.25 to +0.3 | -0.4 to +0.9 | -0.1 to +0.2 | schematic, integ1 extracted |" in block
 
 
 # Datasheet plots
@@ -379,3 +379,16 @@ def test_garbled_tone_response_fails(tmp_path, text, words):
 def test_missing_tone_response_fails(tmp_path):
     with pytest.raises(plots.PlotError, match="cannot read"):
         plots.load_tone_response(tmp_path / "absent.txt")
+
+
+def test_extracted_cells_by_bench(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "ring.sp").write_text("CHIBIQ ring\n.include $ROOT/ip/integ1.spice\n.include $ROOT/ip/integ2.spice\n")
+    (tmp_path / "benches" / "clock.sp").write_text("CHIBIQ clock\n.include $ROOT/ip/clkgen.spice\n")
+    entries = [{"name": "ring", "deck": "benches/ring.sp"}, {"name": "clock", "deck": "benches/clock.sp"},
+               {"name": "trim", "command": "python3 benches/trim.py", "cell": ["integ1", "ota_fc"]},
+               {"name": "loop", "command": "python3 benches/loop.py", "cell": ["ota_fc"]}]
+    assert tables.extracted_by_bench(entries, ["integ1"], tmp_path) == {"ring": ["integ1"], "trim": ["integ1"]}
+    entries.append({"name": "gone", "deck": "benches/gone.sp"})
+    with pytest.raises(tables.TableError, match="gone.sp: cannot read"):
+        tables.extracted_by_bench(entries, ["integ1"], tmp_path)

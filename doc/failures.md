@@ -226,6 +226,69 @@ its transient started from the operating point at reltol = 1e-5 (f0 -71.8% with 
 pair, the same run at 1e-5 with KLU rings (f0 +0.661%, Q 24.92, `signoff sim` of a scratch copy of the
 configuration on the working tree after the pair was merged).
 
+## Q of the filter on the extracted slice at ss_cold
+
+With the extracted int1 slice in the filter, the ringing bench gave Q 18.44, 24.92 and 19.12 at tt,
+ss_cold and ff_hot, against 20.06, 22.03 and 20.35 on the schematic, so ss_cold missed the limit of 23.
+The channel router of the slice ordered the tracks of each channel by net name, which put the two sides
+of every plate pair next to each other at the minimum metal2 spacing across the whole array (cla, clb,
+cra, crb, v1n, v1p in a row, and ya beside yb on metal4). Magic found 2555 fF between nets of opposite
+sides, among them ya-yb 300 fF, cra-crb 352 fF, cla-clb 332 fF, cra-clb 258 fF and v1n-crb 171 fF.
+
+Scratch copies of the merged netlist, each run once with `signoff sim` at reltol = 2e-4 with KLU, separated
+the groups. The netlist as extracted gave Q 24.78 at ss_cold in this set, and 19.59 at tt in an earlier run
+with the same options.
+
+| Change to the extracted netlist | Q at ss_cold | Q at tt |
+|---|---|---|
+| every coupling between the two sides removed | 22.90 | 18.46 |
+| only couplings between a net and its own mirror removed | 23.40 | |
+| only the other couplings between the sides removed | 24.37 | |
+| ya-yb removed | 25.19 | |
+| cra-crb and cla-clb removed | 23.78 | |
+| v1n-v1p removed | 24.78 | |
+| xa-xb and qa-qb removed | 24.57 | |
+| every coupling made symmetric between the sides | 25.99 | |
+| 300 fF more from each cr to vss | 24.86 | 19.91 |
+| 300 fF more from each cl to vss | 25.04 | 18.99 |
+| 300 fF more from each y to vss | 24.86 | 19.82 |
+| 160 fF more from each q to vss | 25.00 | |
+| 420 fF more from each output to vss | 25.08 | |
+
+The couplings between the sides raise Q at both corners, and the asymmetric ones do not. Every grounded
+load on the plates, the outputs or q raises Q at ss_cold a little. The fringe across D (ya-v1n 274 fF)
+comes with every MIM unit, and C, E and Ch carry the same share, so their ratios hold. A run of the
+netlist as extracted at reltol = 5e-5 gave Q 24.89, so the figures are not solver noise at ss_cold.
+
+Three drawings were tried. A vss shield beside every summing-node track and between the sides gave Q
+24.97 at ss_cold and 17.64 at tt, because it turned the couplings into grounded load and put 590 fF more
+on each cr. Empty tracks in place of the shields gave 25.16 at ss_cold. Summing-node nets (x, q, cr, y) on
+metal4 in every channel, device rows included, gave 20.02 at tt but 26.08 at ss_cold (26.17 at reltol =
+5e-5). The couplings of that drawing put into the first netlist one group at a time moved Q at ss_cold by
+-1.38 (between the sides), +0.39 (same side), +0.67 (to vss) and +0.35 (to other nets), so most of the rise
+came from the reordered OTA and switch rows.
+
+A fourth drawing ordered only the tracks of the capacitor array by side, with the summing-node nets of
+each side on metal4 and the plates and outputs on metal2 (side a, the shared nets, then side b in mirrored
+order, and vss or a vss shield between the sides), and left the device rows in name order. It cut the
+couplings between the sides to 1092 fF (ya-yb 82 fF, cra-crb 145 fF, cla-clb 110 fF, cra-clb 35 fF,
+v1n-crb 12 fF) and passed `signoff run signoff/integ1.toml` with c_gain 1.4500, 1.4546 and 1.4558 at tt,
+ss_cold and ff_hot on 104,010 um2. The ringing bench at reltol = 2e-4 with the default solver, the sign-off options of that time, gave:
+
+| Corner | f0 | Q |
+|---|---|---|
+| tt | -0.18% | 19.94 |
+| ss_cold | +0.65% | 24.49 |
+| ff_hot | -0.53% | 23.57 |
+
+Q still missed at ss_cold and now missed at ff_hot too, so that drawing was not kept and the slice is
+drawn as before. The couplings between the sides account for about 1.9 of the rise at ss_cold, but
+every arrangement tried moved Q at one corner or another by as much again.
+The schematic leaves 0.97 of margin at ss_cold, and grounded load on cl, cr, q or the outputs raises Q
+there, so a drawn slice needs more margin in the circuit than the schematic shows. Q at ss_cold on the
+extracted slice is not mended yet. The ff_hot figure of the fourth drawing was not rerun at the tighter
+tolerances of the next section.
+
 ## Sign-off tolerances on the extracted slice
 
 The tolerances chosen on the schematic (reltol = 2e-4, default sparse solver) do not hold on the extracted
@@ -246,3 +309,7 @@ start-up pair was merged, tt gave -0.118% and 19.760 against -0.118% and 19.761,
 24.918 against +0.661% and 24.915. The 2e-4 runs take about a third of the time points of the 1e-5 runs.
 Why the extracted slice needs the finer steps and the schematic does not was not traced. The sign-off now runs every simulation at reltol = 5e-5 with KLU. The KLU operating-point failure
 recorded above was met on an earlier circuit, without the start-up pair, and its cause was not found.
+With the same options a ringing run of the filter with the schematic int1 slice at tt took about 20
+minutes of CPU (30,700 time points, against 18,000 and 5 minutes with the extracted slice), while ss_cold
+and ff_hot took 5 and 11 minutes. The cause was not traced. The benches that keep the schematic slice
+(loop and noise) run no transient, and the model bench now compares the model with the extracted slice.

@@ -33,7 +33,7 @@ blocks:
 	done; done
 
 # run each block's bench once at the crossing corners, outside CI
-crossings:
+crossings: layout
 	signoff sim benches/crossings.toml clkgen ota_ac ota_cm bias_dc startup tgate trimcap release --out build/crossings
 
 trimrange:

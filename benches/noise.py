@@ -23,7 +23,8 @@ echo "held_uvrms = $&total"
 
 
 def held_noise(folder, state, output, header, netlist):
-    run_deck(deck(state, header, netlist, CONTROL.format(output=output)), folder)
+    # ngspice has no noise analysis with KLU, which the sign-off options select
+    run_deck(deck(state, header, netlist, ".option sparse\n" + CONTROL.format(output=output)), folder)
     log = (folder / "run.log").read_text(errors="replace")
     found = re.findall(r"^held_uvrms = (\S+)", log, flags=re.M)
     if len(found) != 1:

@@ -8,9 +8,10 @@ CHIBIQ release of clear
 vvin vin 0 0
 
 * CLR falls on a CLK rising edge, so both instants sit 1 ns before that edge.
+* Int1 is simulated as extracted, whose nets are flat: its OTA's tail is xota_tail.
 .control
 save v(xdut.vcmi) v(xdut.xint1.ya) v(xdut.xint1.yb) v(xdut.xint2.ya) v(xdut.xint2.yb)
-save v(xdut.xint1.xota.tail)
+save v(xdut.xint1.xota_tail)
 save @m.xdut.xint2.xota.xtail.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xint2.xota.xtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 echo "release: CLR held 0.5 us, then three periods"
 tran 1n 0.8u
@@ -21,7 +22,7 @@ let ycm2 = (v(xdut.xint2.ya) + v(xdut.xint2.yb)) / 2
 * Take int1's Vdsat from int2's tail, the same device at the same current, because the
 * drawn int1 is an extracted netlist whose devices cannot be probed by name.
 let vdsat2 = @m.xdut.xint2.xota.xtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let tail1 = v(xdut.xint1.xota.tail) - vdsat2
+let tail1 = v(xdut.xint1.xota_tail) - vdsat2
 let tail2 = @m.xdut.xint2.xota.xtail.msky130_fd_pr__nfet_01v8_lvt[vds] - vdsat2
 meas tran vcmi_v find v(xdut.vcmi) at=0.499u
 meas tran ycm1_rel_v find ycm1 at=0.499u

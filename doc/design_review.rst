@@ -123,31 +123,34 @@ gives the failing case, its severity, the fix taken and the test or run that cov
      - Td is 13/20 of the other phase, set by a ramp through like sinks and an auto-zeroed sense
        inverter, with the logic delay cancelled by a replica path.
      - ``clkgen`` bench, rows ``integrate_window``, ``correct_window`` and ``td_lock`` at every corner;
-       ``tddrift`` bench, row ``td_drift`` at the 12 held points (missed by 0.08 ns at tt, 1.62 V,
-       -40 C, listed in ``signoff/pending``); fault ``short_extra_sinks``.
+       ``tddrift`` bench, row ``td_drift`` at the 12 held points (missed by 0.10 ns at tt, 1.62 V,
+       -40 C in the whole run of 5b58ae7, listed in ``signoff/pending``); fault ``short_extra_sinks``.
    * - F3
      - A clear that shorts D and B holds Y at VCM while the right plates reset to VCMI, so each
        period pumps charge from VCMI and the correct window cuts the pair off.
      - serious
      - While CLR is high each summing node is connected to VCMI and each OTA's outputs are shorted.
-     - ``release`` bench, row ``ycm_step``.
+     - ``release`` bench, row ``ycm_step``: met on the schematic slice, missed with the extracted int1
+       slice (24 to 51 mV in single runs after 5b58ae7), listed in ``signoff/pending``.
    * - F4
      - One held point at ff_hot sat at +0.49%, leaving no room for the extracted slice.
      - moderate
      - Td no longer drifts with the process, and the left-plate transfer gates of C and A are 40 ohm
        gates, because a 150 ohm gate at mid-supply left the integrate part unsettled at ss, 1.62 V. In the
-       whole run on commit 63fd037 the held f0 spans -0.23% to +0.18% at tt, -0.03% to +0.22% at ff_hot
-       and -0.47% to +0.56% at ss_cold, so ss_cold still misses at 1.62 V, -40 C and the 0.3% target is
-       not met there.
+       whole run on commit 5b58ae7, with the extracted int1 slice, the held f0 spans -0.12% to +0.47% at
+       tt, -0.03% to +0.15% at ff_hot and -0.45% to +0.73% at ss_cold, so ss_cold misses at 1.62 V,
+       85 C and the 0.3% target is met only at ff_hot.
      - Row ``f0_trimmed`` at 12 points, listed in ``signoff/pending`` with three attempts.
    * - F5
      - One f0 run took 114 s of CPU and the whole run 243 CPU minutes.
      - moderate
      - The record is 2.01 us instead of 3.05 us, with f0 within 0.001% and Q within 0.002 of the long
        record at tt. Looser time-step settings, a higher iteration limit and Gear integration were tried
-       and not kept (design failure notes). The clock generator, the VCMI reference, the model and the
-       transistor-level power-up bench raised the cost again. The whole run on commit 63fd037 took
-       5019 s wall and 424 CPU minutes, so the goal is not met.
+       and not kept (design failure notes). The trim at 27 C and 1.8 V now runs once a process instead of
+       once a held point. The extracted slice needs reltol = 5e-5, taken with KLU, where 2e-4 left f0
+       0.16% and Q 1.3 off a 1e-5 run at tt; 5e-5 holds within 0.01% and 0.01 of it at tt, ss_cold and
+       ff_hot. The whole run on commit 5b58ae7 took 5655 s wall and 545 CPU minutes in its sign-off, so
+       the goal is not met.
      - CPU and wall time of the whole run, recorded in the README.
    * - F6
      - A slow drift under the ringing is read as extra damping by a two-pole fit.

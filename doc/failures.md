@@ -289,6 +289,14 @@ there, so a drawn slice needs more margin in the circuit than the schematic show
 extracted slice is not mended yet. The ff_hot figure of the fourth drawing was not rerun at the tighter
 tolerances of the next section.
 
+The behavioural model, run with the OTA and capacitor parameters of the model bench at tt and E and I raised
+together, puts Q almost exactly in inverse proportion to E: 20.39 at 318 fF (6 units), 19.36 at 335 fF,
+18.41 at 352 fF and 17.44 at 371 fF (7 units), with f0 rising by 0.26% at 352 fF. The extracted filter
+spans Q 19.76 to 24.92 over the corners, a ratio of 1.26 against the 1.35 of the limits, so E of 6 units
+and 4 LSB units (355 fF) would put it near 17.7 to 22.3, with about 0.7 of margin at each end. That change
+is not made, because it redraws the capacitor array and needs its own runs, and the margin it leaves is
+small. A circuit whose Q moves less between tt and ss_cold is the better mend.
+
 ## Sign-off tolerances on the extracted slice
 
 The tolerances chosen on the schematic (reltol = 2e-4, default sparse solver) do not hold on the extracted
@@ -313,3 +321,16 @@ With the same options a ringing run of the filter with the schematic int1 slice 
 minutes of CPU (30,700 time points, against 18,000 and 5 minutes with the extracted slice), while ss_cold
 and ff_hot took 5 and 11 minutes. The cause was not traced. The benches that keep the schematic slice
 (loop and noise) run no transient, and the model bench now compares the model with the extracted slice.
+
+## Release and noise benches after the switch to the extracted slice and KLU
+
+The whole run of 5b58ae7 gave no value for tail_margin and ycm_step, because the release bench still
+probed int1's tail as `xdut.xint1.xota.tail`, and the extracted netlist is flat (`xota_tail`). It also gave
+no noise figure, because ngspice has no noise analysis with KLU. The release bench now probes the flat
+name, which ties it to the extracted slice (the crossing-corner configuration lists the slice too), and
+the noise decks select the sparse solver again. Both were only run alone after the whole run.
+
+Run alone with the extracted slice, the release bench meets tail_margin (0.177, 0.155 and 0.184 V at tt,
+ss_cold and ff_hot) but misses ycm_step: 35.9, 24.4 and 51.1 mV against 10 mV, where the schematic slice
+gave 1.2, 2.8 and 4.3 mV. In the first period after CLR falls, int2's summing-node common mode rises by 36
+to 51 mV and int1's by 17 to 25 mV. The cause was not traced, and the row stands open.

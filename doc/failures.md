@@ -333,4 +333,14 @@ the noise decks select the sparse solver again. Both were only run alone after t
 Run alone with the extracted slice, the release bench meets tail_margin (0.177, 0.155 and 0.184 V at tt,
 ss_cold and ff_hot) but misses ycm_step: 35.9, 24.4 and 51.1 mV against 10 mV, where the schematic slice
 gave 1.2, 2.8 and 4.3 mV. In the first period after CLR falls, int2's summing-node common mode rises by 36
-to 51 mV and int1's by 17 to 25 mV. The cause was not traced, and the row stands open.
+to 51 mV and int1's by 17 to 25 mV.
+
+A scratch copy of the release bench with the output common modes saved, at ff_hot, shows int1's output
+common mode falling 158 mV below VCM within 15 ns of the release and recovering over about three periods,
+where the schematic slice stays within 7 mV. A falling output common mode carries charge through A into
+int2's summing nodes. The slice's channel router orders the tracks of a channel by name, which puts the
+clear lines beside the CMFB control: the extraction holds 30.9 fF from clrb to cmfb and 21.9 fF from clr
+to a CMFB capacitor plate, among 10 couplings between the clear lines and the CMFB nets. With those 10
+removed from a copy of the extracted netlist, the dip is 20 mV and ycm_step 8.4 mV at ff_hot (51.1 mV
+as extracted, 2.6 mV with the schematic slice). Moving the CMFB nets away from the clear lines in the
+drawing is the mend, which is not made yet, so the row stands open.

@@ -131,7 +131,8 @@ gives the failing case, its severity, the fix taken and the test or run that cov
      - serious
      - While CLR is high each summing node is connected to VCMI and each OTA's outputs are shorted.
      - ``release`` bench, row ``ycm_step``: met on the schematic slice, missed with the extracted int1
-       slice (24 to 51 mV in single runs after 5b58ae7), listed in ``signoff/pending``.
+       slice (24 to 51 mV in single runs after 5b58ae7) while the drawn clear lines ran beside the CMFB
+       control, and 3.1 to 5.5 mV in single runs once they were moved. No whole run has judged it since.
    * - F4
      - One held point at ff_hot sat at +0.49%, leaving no room for the extracted slice.
      - moderate

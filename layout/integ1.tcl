@@ -629,6 +629,11 @@ foreach row $device_rows {
     lassign $row power items
     lassign [place_devices $items $power $y] top channel_pins
     set nets [lsort -unique [lmap p $channel_pins {lindex $p 0}]]
+
+    # Move the clear lines to the end of the channel, beside the supplies, because in
+    # name order they sit next to cmfb and kick the output common mode when CLR falls.
+    set clear [lsearch -all -inline -regexp $nets {^clrb?$}]
+    set nets [concat [lsearch -all -inline -not -regexp $nets {^clrb?$}] $clear]
     set base [expr {$top + 0.6}]
     lassign [channel_tracks $nets $base 0.4] tracks height
     set y [expr {$base + $height + 0.6}]

@@ -64,7 +64,7 @@ The filter (`signoff/chibiq.toml`), from the clean-clone run of .ci/run on commi
 | correct_window (own) | at least 15 ns | 16.459 | 15.441 | 15.796 | schematic | met |
 | td_lock (own) | at most 5 | 4.03 | 4.5462 | 4.0232 | schematic | met |
 | tail_margin (own) | at least 0.1 V |  |  |  |  | not measured |
-| ycm_step (own) | at most 10 mV |  |  |  |  | open, not measured |
+| ycm_step (own) | at most 10 mV |  |  |  |  | not measured |
 | ota_a0 (own) | at least 50 dB | 61.053 | 62.719 | 57.935 | schematic | met |
 | powerup_f0 (own) | -3 to 3 % | -0.3347 | +0.4292 | -0.3543 | schematic, integ1 extracted | met |
 | powerup_code (own) | 0 to 0 | 0 | 0 | 0 | schematic, integ1 extracted | met |
@@ -90,9 +90,12 @@ from the open rows, two benches gave no value. The release bench still probed in
 schematic name, which the flat extracted netlist does not have, so tail_margin and ycm_step read "not
 measured" above. The noise bench stopped because ngspice has no noise analysis with the KLU solver, which
 the sign-off now selects. Both benches were mended after that run and rerun alone with `signoff sim` at
-each corner: tail_margin is met (0.177, 0.155 and 0.184 V at tt, ss_cold and ff_hot), ycm_step misses
-with the extracted slice (35.9, 24.4 and 51.1 mV against 10 mV) and stands in `signoff/pending`, and the
-noise estimate at tt is 573 uVrms (stretch). Because make stopped at that failure, `signoff/integ1.toml`
+each corner: tail_margin was met (0.177, 0.155 and 0.184 V at tt, ss_cold and ff_hot), ycm_step missed
+with the extracted slice (35.9, 24.4 and 51.1 mV against 10 mV), and the noise estimate at tt is 573
+uVrms (stretch). The step came from the clear lines, which the drawing ran beside the CMFB control. They
+now run beside the supplies, and single runs of that drawing, which no whole run has judged yet, give
+ycm_step 3.1, 5.5 and 4.8 mV, Q 18.96, 23.83 and 18.83 and untrimmed f0 -0.156%, +0.644% and -0.150% at
+tt, ss_cold and ff_hot (design failure notes). The table above is still that of 5b58ae7. Because make stopped at that failure, `signoff/integ1.toml`
 did not run in it, and the slice's figures come from its own run on the same layout, which ended SIGNOFF
 PASS with DRC (KLayout and Magic), LVS and extraction passing, the planted layout fault caught and the
 slice measuring 101,850 um2.

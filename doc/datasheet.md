@@ -127,7 +127,7 @@ From the clean-clone run of .ci/run on commit 5b58ae7, 2026-12-24, configuration
 | correct_window | Correct part, pk rise to pk fall, worse phase: 14 ns, three time constants at ss with the MIM high, and 1 ns to spare | at least 15 ns | 15.441 ns | ss_cold | 15.441 to 16.459 | schematic | met |
 | td_lock | CLK periods from the first clock edge until Td is within 0.5 ns of its final value | at most 5 | 4.5462 | ss_cold | 4.0232 to 4.5462 | schematic | met |
 | tail_margin | Input pair tail Vds less Vdsat, worse OTA, at the release of CLR and one period later | at least 0.1 V |  |  |  |  | not measured |
-| ycm_step | Move of either slice's summing-node common mode in the first period after the release of CLR | at most 10 mV |  |  |  |  | open, not measured |
+| ycm_step | Move of either slice's summing-node common mode in the first period after the release of CLR | at most 10 mV |  |  |  |  | not measured |
 | ota_a0 | OTA DC gain with its CMFB, inputs at VCMI and outputs at VCM | at least 50 dB | 57.935 dB | ff_hot | 57.935 to 62.719 | schematic | met |
 | powerup_f0 | Ringing f0 error from 2.5 MHz after a supply ramp, reset and clear by the routed logic, code 15 from TRIM_IN | -3 to 3 % | +0.4292 % | ss_cold | -0.3543 to +0.4292 | schematic, integ1 extracted | met |
 | powerup_code | Code at the filter's TRIM pins during the ringing less the code on TRIM_IN | 0 to 0 | 0 | ff_hot |  | schematic, integ1 extracted | met |

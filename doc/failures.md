@@ -342,5 +342,9 @@ int2's summing nodes. The slice's channel router orders the tracks of a channel 
 clear lines beside the CMFB control: the extraction holds 30.9 fF from clrb to cmfb and 21.9 fF from clr
 to a CMFB capacitor plate, among 10 couplings between the clear lines and the CMFB nets. With those 10
 removed from a copy of the extracted netlist, the dip is 20 mV and ycm_step 8.4 mV at ff_hot (51.1 mV
-as extracted, 2.6 mV with the schematic slice). Moving the CMFB nets away from the clear lines in the
-drawing is the mend, which is not made yet, so the row stands open.
+as extracted, 2.6 mV with the schematic slice). The device-row channels of the drawing now place the clear lines last, beside the supplies. The new
+extraction holds 5.6 fF between the clear lines and the CMFB nets (clr now couples 31.8 and 26.2 fF to ya
+and yb). Single runs after the change, not a whole run, give ycm_step 3.1, 5.5 and 4.8 mV and tail_margin
+0.176, 0.156 and 0.184 V at tt, ss_cold and ff_hot, and `signoff run signoff/integ1.toml` passes with the
+area unchanged. The ringing moved too: f0 -0.156%, +0.644% and -0.150%, Q 18.96, 23.83 and 18.83, so Q at
+ss_cold fell by 1.1 but still misses.

@@ -22,16 +22,16 @@ PARAMETERS = (
 
 NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
 
-# MIM instance of each capacitor, by the subcircuit that holds it
+# MIM instances of each capacitor, in parallel, by the subcircuit that holds them
 SLICE_CAPACITORS = {
-    "d": ("integ1", "integ1_side", "xd"),
-    "c": ("integ1", "integ1_side", "xc"),
-    "e": ("integ1", "integ1_side", "xe"),
-    "ch1": ("integ1", "integ1_side", "xch"),
-    "b": ("integ2", "integ2_side", "xb"),
-    "a": ("integ2", "integ2_side", "xa"),
-    "i": ("integ2", "integ2_side", "xi"),
-    "ch2": ("integ2", "integ2_side", "xch"),
+    "d": ("integ1", "integ1_side", ("xd",)),
+    "c": ("integ1", "integ1_side", ("xc",)),
+    "e": ("integ1", "integ1_side", ("xe", "xef")),
+    "ch1": ("integ1", "integ1_side", ("xch",)),
+    "b": ("integ2", "integ2_side", ("xb",)),
+    "a": ("integ2", "integ2_side", ("xa", "xaf")),
+    "i": ("integ2", "integ2_side", ("xi", "xif")),
+    "ch2": ("integ2", "integ2_side", ("xch",)),
 }
 
 TRIM_CODES = (0, 16, 31)
@@ -133,22 +133,24 @@ def mim_instances(text, subcircuit):
 
 
 def slice_capacitors(root=ROOT):
-    """Geometry of every ratioed capacitor, read from the slice netlists."""
+    """Geometry of every ratioed capacitor, read from the slice netlists: key -> [(w, l, m), ...]."""
     texts = {cell: (Path(root) / "ip" / f"{cell}.spice").read_text() for cell in ("integ1", "integ2")}
     geometry = {}
-    for key, (cell, subcircuit, instance) in SLICE_CAPACITORS.items():
+    for key, (cell, subcircuit, instances) in SLICE_CAPACITORS.items():
         found = mim_instances(texts[cell], subcircuit)
-        if instance not in found:
-            raise ModelError(f"{cell}: no MIM instance {instance} in {subcircuit}")
-        geometry[key] = found[instance]
+        missing = [name for name in instances if name not in found]
+        if missing:
+            raise ModelError(f"{cell}: no MIM instance {', '.join(missing)} in {subcircuit}")
+        geometry[key] = [found[name] for name in instances]
     return geometry
 
 
 def capacitor_deck(geometry):
     """Deck body measuring each slice capacitor and the trim array at 2.5 MHz."""
-    lines = ["* one MIM per slice capacitor, each driven alone"]
-    for key, (w, l, m) in geometry.items():
-        lines.append(f"xcap_{key} node_{key} 0 sky130_fd_pr__cap_mim_m3_1 w={w:g} l={l:g} m={m} mult={m}")
+    lines = ["* the MIMs of each slice capacitor in parallel, each capacitor driven alone"]
+    for key, parts in geometry.items():
+        for part, (w, l, m) in enumerate(parts):
+            lines.append(f"xcap_{key}_{part} node_{key} 0 sky130_fd_pr__cap_mim_m3_1 w={w:g} l={l:g} m={m} mult={m}")
         lines.append(f"vcap_{key} node_{key} 0 dc 0 ac 1")
     lines += ["", "* trim array at three codes, top at VCM, drive plate driven", "vdd vdd 0 {vdd}",
               "vcm vcm 0 {vdd/2}", "vhigh high 0 {vdd}", "vlow low 0 0"]

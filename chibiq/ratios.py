@@ -24,6 +24,11 @@ def mim_area(text, name):
     return (float(w) + MIM_DW_UM) * (float(l) + MIM_DW_UM) * int(m)
 
 
+def mim_total(text, *names):
+    """Plate area of a capacitor built from several MIM instances in parallel."""
+    return sum(mim_area(text, name) for name in names)
+
+
 def ratios(root=ROOT):
     """a, c, e and i of the filter at code 16."""
     one = (root / "ip" / "integ1.spice").read_text()
@@ -32,10 +37,10 @@ def ratios(root=ROOT):
     d = mim_area(one, "xd") + trim
     b = mim_area(two, "xb") + trim
     return {
-        "a": mim_area(two, "xa") / b,
+        "a": mim_total(two, "xa", "xaf") / b,
         "c": mim_area(one, "xc") / d,
-        "e": mim_area(one, "xe") / d,
-        "i": mim_area(two, "xi") / b,
+        "e": mim_total(one, "xe", "xef") / d,
+        "i": mim_total(two, "xi", "xif") / b,
     }
 
 

@@ -54,8 +54,11 @@ xcv cr vcmi p2e p2eb vdd vss tgate_xl
 xct cl vcm p1 p1b vdd vss tgate_xl $ 40 ohm, a 150 ohm gate at mid-supply settles too slowly at ss, 1.62 V, -40 C
 xcy cr y p1 p1b vdd vss tgate_xl
 
-* E is unswitched from V2; e = 0.0557
+* E is unswitched from V2; e = 0.0590, so Q = pi / (2 a e) = 20.1 on paper.
+* Six array units and two trim-size units: the two take the array's one free slot
+* of each side, and lower Q from 23.83 to 22.28 at ss_cold on the extracted slice.
 xe y ve sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=6 mult=6
+xef y ve sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2
 
 * hold load on the output in p2, about 5 pF of nfet gate
 xhs out hl p2 p2b vdd vss tgate_l

@@ -46,8 +46,10 @@ set resistor {
     vcp    {0.69 13 4}
 }
 
-# MIM units of each side, and of each CMFB capacitor
+# MIM units of each side, and of each CMFB capacitor. E also takes two trim-size
+# units (Ef), which fill the one free slot of each side beside the trim bits.
 set units {D 105 C 156 E 6 Ch 22}
+set fine_units {Ef 2}
 set cmfb_units {sense 3 switched 9}
 set unit_side 5
 set trim_side 2
@@ -515,6 +517,7 @@ proc plates {kind side} {
         D {return [list y$side $out unit5]}
         C {return [list cr$side cl$side unit5]}
         E {return [list y$side $ve unit5]}
+        Ef {return [list y$side $ve unit2]}
         Ch {return [list x$side q$side unit5]}
         T* {return [list y$side bottom_$side[string index $kind 1] unit2]}
         dummy {return {vss vss unit5}}
@@ -526,7 +529,7 @@ proc plates {kind side} {
 set ports {v2p v2n v1p v1n vcm vcmi ibias clr t0 t1 t2 t3 t4 p1 p1b p2 p2b p2e p2eb
     p1k p1kb p1c p1cb vdd vss}
 set array_nets {cmfb top_p bot_p top_n bot_n}
-foreach kind {D C E Ch T0 T1 T2 T3 T4 dummy} {
+foreach kind {D C E Ef Ch T0 T1 T2 T3 T4 dummy} {
     foreach side {a b} {lappend array_nets {*}[lrange [plates $kind $side] 0 1]}
 }
 set array_nets [lsort -unique $array_nets]
@@ -679,6 +682,12 @@ for {set i 1} {$i < 16} {incr i} {
     set bit 4
     for {set k $i} {$k % 2 == 0} {set k [expr {$k / 2}]} {incr bit -1}
     foreach side {a b} {lappend pairs($side) [list T$bit whole]}
+}
+dict for {kind count} $fine_units {
+    if {$count % 2} {error "integ1: $kind needs an even count of units, has $count"}
+    for {set i 0} {$i < $count / 2} {incr i} {
+        foreach side {a b} {lappend pairs($side) [list $kind whole]}
+    }
 }
 set index 0
 foreach kind $splits {

@@ -23,10 +23,10 @@ module chibiq_model (
   real d_ff     = 5708.4;
   real b_ff     = 5708.4;
   real lsb_ff   = 9.245;
-  real a_ff     = 7585.4;
+  real a_ff     = 7569.4;
   real c_ff     = 8275.0;
-  real e_ff     = 318.3;
-  real i_ff     = 318.3;
+  real e_ff     = 336.8;
+  real i_ff     = 336.8;
   real ch1_ff   = 1167.0;
   real ch2_ff   = 1167.0;
   real load_ff  = 500.0;

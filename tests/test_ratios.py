@@ -9,9 +9,9 @@ from chibiq import ratios
 
 def test_ratios_of_the_slices():
     ratio = ratios.ratios()
-    assert ratio["a"] == pytest.approx(1.329, abs=2e-3)
+    assert ratio["a"] == pytest.approx(1.326, abs=2e-3)
     assert ratio["c"] == pytest.approx(1.450, abs=2e-3)
-    assert ratio["e"] == pytest.approx(0.0558, abs=5e-4)
+    assert ratio["e"] == pytest.approx(0.0590, abs=5e-4)
     assert ratio["i"] == pytest.approx(ratio["e"], rel=1e-9)
 
 

@@ -193,13 +193,15 @@ MIM corners because of its larger edge share.
 | Capacitor | Units | Value at tt | Ratio |
 |---|---|---|---|
 | D, B | 105 + 15 trim LSBs at code 16 | 5.71 pF | |
-| A | 143 | 7.59 pF | a = 1.329 |
+| A | 142 + 4 trim-size units | 7.57 pF | a = 1.326 |
 | C | 156 | 8.28 pF | c = 1.450 |
-| E, I | 6 | 0.318 pF | e = i = 0.0558 |
+| E, I | 6 + 2 trim-size units | 0.337 pF | e = i = 0.0590 |
 | Ch | 22 | 1.17 pF | Ch/D = 0.20 |
 
-These ratios place the poles at fs/4 with Q = 20.4 before the OTA and switch errors, and give a peak
-gain of +0.55 dB.
+These ratios place the poles at fs/4 (a (c + e) = 2.0004) with Q = 19.3 before the OTA and switch
+errors, and give a peak gain of +0.56 dB (`chibiq/ratios.py`). E and I were raised from 6 units
+(Q = 20.4 on paper) because the drawn int1 slice raises Q at ss_cold more than at tt; A lost the
+share of a (c + e) that E gained.
 
 ## Measurement and trim
 

@@ -348,3 +348,27 @@ and yb). Single runs after the change, not a whole run, give ycm_step 3.1, 5.5 a
 0.176, 0.156 and 0.184 V at tt, ss_cold and ff_hot, and `signoff run signoff/integ1.toml` passes with the
 area unchanged. The ringing moved too: f0 -0.156%, +0.644% and -0.150%, Q 18.96, 23.83 and 18.83, so Q at
 ss_cold fell by 1.1 but still misses.
+
+## Q at ss_cold, second attempt: E and I raised in the circuit
+
+With the clear lines moved, the extracted filter gave Q 18.96, 23.83 and 18.83 at tt, ss_cold and ff_hot,
+a spread of 1.27 against the 1.35 that the limits of 17 and 23 allow. Since Q goes as 1 / (a e), one
+scale on E centres it. The array's one free slot of each side, beside the trim bits, takes two trim-size
+units (2 um x 2 um), which raises E by 5.8% without moving any other unit of the array. I in int2 grows the
+same way, so that i = e keeps the gain at f0, and A in int2 gives up one array unit for four trim-size
+units, so that a (c + e) stays at 2.0004 and the poles at fs/4.
+
+A scratch copy of the extracted netlist with the two units added by hand gave Q 18.02, 22.28 and 17.95
+(single `signoff sim` ringing runs, A unchanged). With the change in the schematics and the drawing,
+`make layout` and `signoff run signoff/integ1.toml` pass (SIGNOFF PASS, area 102,096 um2), and single
+ringing runs with the new extraction give:
+
+| Corner | f0 | Q |
+|---|---|---|
+| tt | -0.136% | 17.98 |
+| ss_cold | +0.680% | 22.22 |
+| ff_hot | -0.159% | 17.89 |
+
+Q is met at every corner, with 0.78 to spare at ss_cold and 0.89 at ff_hot. The margins are small, and
+the cause of the spread between tt and ss_cold (the drawn slice adds 1.8 at ss_cold and takes 1.1 off at
+tt against the schematic) is not mended.

@@ -17,11 +17,13 @@ test:
 	$(PYTHON) doc/tables.py --check
 
 # run every sign-off configuration whole; only SIGNOFF PASS is signed off
+# every configuration runs even after one fails, and any failure fails the target
 signoff: layout logic
-	@set -e; for config in $(CONFIGS); do \
+	@failed=""; for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
-	    /usr/bin/time -f "signoff: $$config took %e s wall, %U s user, %S s system" signoff run $$config; \
-	done
+	    /usr/bin/time -f "signoff: $$config took %e s wall, %U s user, %S s system" signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff: failed:$$failed"; exit 1; fi
 
 check: test signoff
 

@@ -111,12 +111,13 @@ failure notes). With the same tolerances, single ringing runs of the schematic a
 
 | Corner | f0, schematic int1 | Q, schematic int1 | f0, extracted int1 | Q, extracted int1 |
 |---|---|---|---|---|
-| tt | -0.271% | 20.05 | -0.118% | 19.76 |
-| ss_cold | +0.531% | 22.03 | +0.668% | 24.92 |
-| ff_hot | -0.109% | 20.41 | -0.116% | 19.81 |
+| tt | -0.264% | 18.96 | -0.136% | 17.98 |
+| ss_cold | +0.563% | 20.69 | +0.680% | 22.22 |
+| ff_hot | -0.127% | 19.34 | -0.159% | 17.89 |
 
-These single runs were made on the tree of commit ca12136. Q at ss_cold on the extracted slice misses the
-limit of 23 and stands in `signoff/pending` (design failure notes).
+These single runs were made on the tree of commit 0f74669, with E and I raised by two trim-size units.
+With six units of E the extracted slice gave Q 24.92 at ss_cold, over the limit of 23 (design failure
+notes).
 
 The block benches were run at the crossing corners by `make crossings` (table in the datasheet).
 

@@ -38,7 +38,7 @@ The filter (`signoff/chibiq.toml`), from the clean-clone run of .ci/run on commi
 |---|---|---|---|---|---|---|
 | f0_trimmed | -0.5 to 0.5 % | -0.1206 to +0.4684 | -0.4512 to +0.7272 | -0.0331 to +0.1521 | schematic, integ1 extracted | open, missed |
 | f0_untrimmed | -3 to 3 % | -0.1182 | +0.6683 | -0.1156 | schematic, integ1 extracted | met |
-| q | 17 to 23 | 19.76 | 24.918 | 19.805 | schematic, integ1 extracted | open, missed |
+| q | 17 to 23 | 19.76 | 24.918 | 19.805 | schematic, integ1 extracted | missed |
 | passband_gain | -1 to 1 dB | +0.3234 |  |  | schematic, integ1 extracted | met |
 | trim_range_low | at most -3 % | -3.341 |  |  | schematic, integ1 extracted | met |
 | trim_range_high | at least 3 % | 3.3981 |  |  | schematic, integ1 extracted | met |

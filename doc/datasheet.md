@@ -94,7 +94,7 @@ From the clean-clone run of .ci/run on commit 5b58ae7, 2026-12-24, configuration
 |---|---|---|---|---|---|---|---|
 | f0_trimmed | Trimmed f0 error from 2.5 MHz, code chosen at 27 C and 1.8 V, held over supply and temperature | -0.5 to 0.5 % | +0.7272 % | ss_cold, 1.62 V, 85 C | -0.4512 to +0.7272 | schematic, integ1 extracted | open, missed |
 | f0_untrimmed | Untrimmed f0 error from 2.5 MHz at mid code, inside the trim range | -3 to 3 % | +0.6683 % | ss_cold | -0.1182 to +0.6683 | schematic, integ1 extracted | met |
-| q | Quality factor from the step ringing | 17 to 23 | 24.918 | ss_cold | 19.76 to 24.918 | schematic, integ1 extracted | open, missed |
+| q | Quality factor from the step ringing | 17 to 23 | 24.918 | ss_cold | 19.76 to 24.918 | schematic, integ1 extracted | missed |
 | passband_gain | Gain of a 2.5 MHz tone at 0.8 Vpp differential output, mid code | -1 to 1 dB | +0.3234 dB | tt |  | schematic, integ1 extracted | met |
 | trim_range_low | f0 at code 0 relative to code 16 | at most -3 % | -3.341 % | tt |  | schematic, integ1 extracted | met |
 | trim_range_high | f0 at code 31 relative to code 16 | at least 3 % | 3.3981 % | tt |  | schematic, integ1 extracted | met |

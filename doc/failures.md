@@ -372,3 +372,24 @@ ringing runs with the new extraction give:
 Q is met at every corner, with 0.78 to spare at ss_cold and 0.89 at ff_hot. The margins are small, and
 the cause of the spread between tt and ss_cold (the drawn slice adds 1.8 at ss_cold and takes 1.1 off at
 tt against the schematic) is not mended.
+
+## Summing-node step at the release, ff with res and cap high
+
+At ff, 1.98 V, 85 C with resistors and capacitors high, the release bench gives ycm_step 18.7 mV, and the
+step is int2's. Saved nodes of a scratch copy of the bench show that VCMI has not settled when CLR falls
+at 0.5 us. The transient operating point leaves the OTA outputs at the rails, int1's CMFB then lifts its
+tail gate and bias input, and the VCMI reference, whose replica takes its gate from that input, pulls its
+follower gate down. The follower can only sink, so VCMI falls to 0.60 V and recovers on the 60 uA
+pull-up of bias_cgm into the summing nodes that CLR ties to it, through the 1 pF filter and the high
+resistor. VCMI reads 0.828 V at the release, 0.851 V at 549 ns and 0.868 V at 599 ns, and settles at
+0.883 V by 800 ns. Int2's summing node holds the charge of A and I, whose right plates reset to VCMI at
+549 ns, so it follows that rise, while int1 still holds the level of the release. Held to 1.5 us, the same
+clear gives 1.94 mV.
+
+No change in int2 can mend it, because the step is VCMI's own recovery. Doubling the pull-up and the
+follower's fingers (120 uA, same current density, so the same level) and halving the filter capacitor
+gave 5.06 mV at ff_rc_high, 3.20, 6.72 and 3.81 mV at tt, ss_cold and ff_hot, and 6.59 and 1.13 mV at
+ff_hot_lowv and ss_rc_low (single `signoff sim` release runs). It also lowered Q to 17.71, 21.89 and 17.51
+at tt, ss_cold and ff_hot, leaving 0.51 of margin at ff_hot, and raised the power to 7.85 mW at tt. That
+change came after the whole run had started, so it is not taken, and the crossing stays listed. The kick
+starts in int1's CMFB, which is drawn, and was not traced further.

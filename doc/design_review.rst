@@ -132,7 +132,7 @@ gives the failing case, its severity, the fix taken and the test or run that cov
      - While CLR is high each summing node is connected to VCMI and each OTA's outputs are shorted.
      - ``release`` bench, row ``ycm_step``: met on the schematic slice, missed with the extracted int1
        slice (24 to 51 mV in single runs after 5b58ae7) while the drawn clear lines ran beside the CMFB
-       control, and 3.1 to 5.5 mV in single runs once they were moved. No whole run has judged it since.
+       control, and met once they were moved (3.1 to 5.5 mV in the whole run on commit ac2f56a).
    * - F4
      - One held point at ff_hot sat at +0.49%, leaving no room for the extracted slice.
      - moderate
@@ -150,8 +150,8 @@ gives the failing case, its severity, the fix taken and the test or run that cov
        and not kept (design failure notes). The trim at 27 C and 1.8 V now runs once a process instead of
        once a held point. The extracted slice needs reltol = 5e-5, taken with KLU, where 2e-4 left f0
        0.16% and Q 1.3 off a 1e-5 run at tt; 5e-5 holds within 0.01% and 0.01 of it at tt, ss_cold and
-       ff_hot. The whole run on commit 5b58ae7 took 5655 s wall and 545 CPU minutes in its sign-off, so
-       the goal is not met.
+       ff_hot. The whole run on commit ac2f56a took 7118 s wall and 679 CPU minutes in its sign-off, so
+       the goal is not met (listed in ``signoff/pending`` as ``ci_time``).
      - CPU and wall time of the whole run, recorded in the README.
    * - F6
      - A slow drift under the ringing is read as extra damping by a two-pole fit.

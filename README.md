@@ -93,6 +93,7 @@ trimmed f0 misses at ss_cold, 1.62 V, 85 C and td_drift at tt, 1.62 V, -40 C, ea
 attempts. At the crossing corner ff with res and cap high, outside the sign-off, the release bench gives
 an 18.7 mV summing-node step, traced to VCMI still recovering at the release. The noise estimate from .noise of the held circuit
 (stretch) is 557 to 616 uVrms against 300.
+
 The filter's sign-off simulates the int1 slice as drawn: `make layout` draws it, Magic extracts it with
 capacitance only, and `layout/merge_parallel.py` merges its parallel fingers and MIM units. Int2, the clock
 generator, the bias and the VCMI reference are simulated from their schematics, and Source reads

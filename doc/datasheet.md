@@ -222,8 +222,8 @@ against the 10 mV of the project's row ycm_step, so that case stands in `signoff
 ## Area
 
 The drawn int1 slice (`layout/integ1.tcl`, `make layout`) measures 102,096 um2 in `signoff run
-signoff/integ1.toml` in the whole run of commit ac2f56a, which has the OTA's start-up pair (101,490 um2
-before it, 96,989 um2 before the left-plate transfer gates grew to 40 ohm). Its MIM array of 20 x 36 slots at a 6.7 um pitch, with a ring of
+signoff/integ1.toml` in the whole run of commit ac2f56a, which has the two trim-size units of E (101,850 um2 before them)
+and the OTA's start-up pair (101,490 um2 before it, 96,989 um2 before the left-plate transfer gates grew to 40 ohm). Its MIM array of 20 x 36 slots at a 6.7 um pitch, with a ring of
 dummies, takes about 255 um x 200 um. The MIM of both slices therefore exceeds the budget of 0.06 to
 0.08 mm2 (CHIBIQ architecture, Budgets), because the capm spacing rules set the slot pitch.
 

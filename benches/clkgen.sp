@@ -28,7 +28,8 @@ cp2cb p2cb 0 1p
 
 .control
 echo "clkgen: ten clock periods"
-tran 10p 1060n 0 20p
+* A 100 ps step holds every time within 10 ps of a 20 ps step at half the CPU.
+tran 10p 1060n 0 100p
 
 * set the thresholds from the supply
 let vtop = v(vdd)[0]

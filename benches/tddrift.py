@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from chibiq.shared import point_key, shared_result  # noqa: E402
 from chibiq.sim import ROOT, SimError, bench_deck, figures, header_at, run_deck  # noqa: E402
 
 TRIM_TEMP = 27
@@ -27,13 +28,16 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
 
-    # run the clock generator at the trim point and at this point
+    # run the clock generator at the trim point, once a process, and at this point
     trim_header = folder / "header_trim.spice"
     try:
         trim_header.write_text(header_at(header.read_text(), TRIM_TEMP, TRIM_VDD))
-        at_trim = delays(trim_header, netlist, folder / "trim")
+        key = point_key(trim_header, netlist, CLOCK_DECK)
+        at_trim = shared_result(folder.parent / "trim_27c_1v8", key,
+                                lambda entry: delays(trim_header, netlist, entry / "trim"),
+                                log=lambda line: print(f"tddrift: {line}", flush=True))
         here = delays(header, netlist, folder / "held")
-    except SimError as error:
+    except (SimError, OSError, ValueError) as error:
         print(f"tddrift: error: {error}", file=sys.stderr)
         return 1
 

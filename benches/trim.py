@@ -1,49 +1,29 @@
 """CHIBIQ trimmed f0 at one supply and temperature point"""
 
-import fcntl
-import hashlib
-import json
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from chibiq import trim  # noqa: E402
+from chibiq.shared import point_key, shared_result  # noqa: E402
 from chibiq.sim import RINGING_DECK, SimError, header_at, measure_f0  # noqa: E402
 
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
 
 
-def trim_key(trim_header, netlist):
-    """Hash of everything that the trim runs simulate, less the header's comment lines."""
-    digest = hashlib.sha256()
-    header = "\n".join(line for line in Path(trim_header).read_text().splitlines() if not line.startswith("*"))
-    for text in (header, Path(netlist).read_text(), RINGING_DECK.read_text()):
-        digest.update(text.encode())
-        digest.update(b"\0")
-    return digest.hexdigest()[:20]
-
-
 def shared_trim(trim_header, netlist, shared):
-    """Trim at 27 C and 1.8 V, or take the result of a point that ran the same trim before.
-
-    The four held points of a process run the same trim runs, so the first point to take the
-    lock runs them and the others read its record.
-    """
-    entry = shared / trim_key(trim_header, netlist)
-    entry.mkdir(parents=True, exist_ok=True)
-    record = entry / "trim.json"
-    with open(entry / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if record.exists():
-            result = json.loads(record.read_text())
-            print(f"trim: code {result['code']} from the trim runs in {entry}", flush=True)
-            return result["code"]
+    """Code chosen by the trim at 27 C and 1.8 V, run once a process."""
+    def run(entry):
         code, measured = trim.trim(lambda c: measure_f0(c, trim_header, netlist, entry / f"trim{c:02d}"),
                                    log=lambda line: print(line, flush=True))
-        record.write_text(json.dumps({"code": code, "f0_hz": {str(c): f for c, f in measured.items()}}))
-        return code
+        return {"code": code, "f0_hz": {str(c): f for c, f in measured.items()}}
+
+    key = point_key(trim_header, netlist, RINGING_DECK)
+    result = shared_result(shared, key, run, log=lambda line: print(f"trim: {line}", flush=True))
+    print(f"trim: code {result['code']}", flush=True)
+    return result["code"]
 
 
 def main():

@@ -7,21 +7,22 @@ CHIBIQ output offset
 
 vvin vin 0 0
 
-* average the output 1 ns ahead of eight clock edges, where p2 ends
-* Eight samples span two periods of f0, so the ringing left by the release of CLR cancels.
+* average the output 1 ns ahead of four clock edges, where p2 ends
+* Four samples span one period of f0, so the ringing left by the release of CLR cancels.
+* Eight samples over two periods leave the same residue of a decaying ringing.
 .control
 save v(outp) v(outn)
-tran 1n 1.45u
+tran 1n 1u
 let vd = v(outp) - v(outn)
 let total = 0
 let k = 0
-while k < 8
+while k < 4
   let at = 0.699e-6 + k * 100e-9
   meas tran sample find vd at=$&at
   let total = total + sample
   let k = k + 1
 end
-let vout = total / 8 * 1e3
+let vout = total / 4 * 1e3
 echo "vout_mv = $&vout"
 .endc
 .end

@@ -8,12 +8,17 @@ CHIBIQ tone at f0
 .include $ROOT/ip/chibiq.spice
 .include $ROOT/benches/drive.spice
 
-vvin vin 0 sin(0 {ampl} 2.5meg 0.6u)
+* start at twice the amplitude for four tone periods, ln 2 of the envelope's time constant
+* Q / (pi f0) = 2.3 us at Q = 18, so the output reaches its steady amplitude in 1.6 us
+bvin vin 0 v = {ampl} * sin(2 * pi * 2.5meg * (time - 0.6u)) * (time < 0.6u ? 0 : (time < 2.2u ? 2 : 1))
 
-* keep the last microsecond densely for the settling of both integrators
+* keep the tolerance at which the settling margins were read
+.option reltol=5e-5
+
+* fit the gain over the last 1.6 us and the settling over the last microsecond
 .control
 save v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.p1) v(xdut.p1c) v(xdut.p2) v(xdut.p2c)
-tran 1n 14u
+tran 1n 6u
 let vd = v(outp) - v(outn)
 let v1 = v(xdut.v1p) - v(xdut.v1n)
 set wr_singlescale

@@ -10,6 +10,9 @@ from chibiq.sim import SimError, measure_f0  # noqa: E402
 
 WORKERS = 8
 
+# The largest step stands within 0.004% of its limit, about what 1e-4 moves a single f0.
+OPTIONS = "reltol=5e-5"
+
 
 def main():
     header = os.environ["SIGNOFF_HEADER"]
@@ -18,7 +21,7 @@ def main():
 
     # run the 32 codes, eight ngspice runs at once, one folder each
     def one(code):
-        f0 = measure_f0(code, header, netlist, folder / f"code{code:02d}")
+        f0 = measure_f0(code, header, netlist, folder / f"code{code:02d}", OPTIONS)
         print(f"trimrange: code {code:2d} f0 {f0 / 1e6:.5f} MHz", flush=True)
         return f0
 

@@ -59,26 +59,27 @@ def drop_supplied(text, netlist):
     return "\n".join(kept) + ("\n" if text.endswith("\n") else "")
 
 
-def deck_text(text, header, netlist, params=None, source="deck"):
-    """Deck text with the given header and cells, and its .param lines set."""
+def deck_text(text, header, netlist, params=None, source="deck", options=None):
+    """Deck text with the given header and cells, its .param lines set, and options after the header's."""
     title, _, rest = text.partition("\n")
     for name, value in (params or {}).items():
         rest, count = re.subn(rf"^\.param {name}=\S+", f".param {name}={value}", rest, flags=re.M)
         if count != 1:
             raise SimError(f"{source}: no '.param {name}=' line to set")
     rest = drop_supplied(rest.replace("$ROOT", str(ROOT)), netlist)
-    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
+    extra = f".option {options}\n" if options else ""
+    return f"{title}\n.include {header}\n{extra}.include {netlist}\n{rest}"
 
 
-def bench_deck(path, header, netlist, params=None):
+def bench_deck(path, header, netlist, params=None, options=None):
     """A plain bench deck with the given header and cells, and its .param lines set."""
     path = Path(path)
-    return deck_text(path.read_text(), header, netlist, params, path)
+    return deck_text(path.read_text(), header, netlist, params, path, options)
 
 
-def ringing_deck(header, netlist, code):
+def ringing_deck(header, netlist, code, options=None):
     """The ringing bench at a trim code, with the given header and cells."""
-    return bench_deck(RINGING_DECK, header, netlist, {"code": int(code)})
+    return bench_deck(RINGING_DECK, header, netlist, {"code": int(code)}, options)
 
 
 def figures(folder):
@@ -112,9 +113,9 @@ def run_deck(text, folder):
     return folder
 
 
-def measure_f0(code, header, netlist, folder):
+def measure_f0(code, header, netlist, folder, options=None):
     """f0 in Hz from the ringing at one code."""
-    run_deck(ringing_deck(header, netlist, code), folder)
+    run_deck(ringing_deck(header, netlist, code, options), folder)
     try:
         return fit_record(Path(folder) / "ring.txt", start=RINGING_START_S, count=RINGING_SAMPLES)["f0_hz"]
     except FitError as error:

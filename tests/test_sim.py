@@ -38,3 +38,11 @@ def test_schematic_slices_stay_without_their_cells(tmp_path):
 def test_missing_netlist_is_an_error(tmp_path):
     with pytest.raises(sim.SimError, match="cannot read the cells"):
         sim.deck_text(DECK, tmp_path / "header.spice", tmp_path / "nothing.spice")
+
+
+def test_options_follow_the_header(tmp_path):
+    cells = write_cells(tmp_path, ["ota_fc"])
+    header = tmp_path / "header.spice"
+    lines = sim.deck_text(DECK, header, cells, options="reltol=5e-5").splitlines()
+    assert lines.index(".option reltol=5e-5") == lines.index(f".include {header}") + 1
+    assert not any(line.startswith(".option") for line in sim.deck_text(DECK, header, cells).splitlines())

@@ -393,3 +393,48 @@ ff_hot_lowv and ss_rc_low (single `signoff sim` release runs). It also lowered Q
 at tt, ss_cold and ff_hot, leaving 0.51 of margin at ff_hot, and raised the power to 7.85 mW at tt. That
 change came after the whole run had started, so it is not taken, and the crossing stays listed. The kick
 starts in int1's CMFB, which is drawn, and was not traced further.
+
+## CPU of the sign-off
+
+The whole run of ac2f56a spent 679 CPU minutes in the filter's sign-off against the goal of 200. Single
+`signoff sim` runs at tt on commit ce79b5d, eight or more sharing the cores, measured each bench. These
+figures are user CPU from `/usr/bin/time`:
+
+| Bench | Runs in the sign-off | CPU |
+|---|---|---|
+| ringing | 3 | 263, 362 and 344 s at tt, ss_cold and ff_hot |
+| trim | 7 f0 runs a process | about 5 minutes a run |
+| trimrange | 32 f0 runs at tt | about 263 s a run |
+| offset | 30 samples at tt | 5841 s |
+| tddrift | 4 points a corner, two clock generator runs each | 1047 s a corner |
+| powerup | 3 | 1183 s at tt |
+| tone | 1 | about 30 minutes (earlier record) |
+| model | 1 | 358 s |
+| power | 1 | 277 s |
+| release | 3 | 166 s at tt |
+| clkgen | 3, and 3 more for the planted window fault | 106 s |
+| loop | 3 | 49 s |
+
+Every other bench takes under 10 s. Almost all of an f0 run is spent in the 5 ns after each clock edge,
+where ngspice takes about 300 time points. Between edges the 1 ns maximum step holds. 726 MOSFETs,
+with 3982 circuit equations, make 70% of the time device evaluation.
+
+These changes were kept:
+
+| Change | Check | CPU |
+|---|---|---|
+| clock generator bench at a 100 ps maximum step instead of 20 ps | every time within 10 ps at tt, 1.62 V, -40 C (Td 32.542 against 32.550 ns, lock 4.036 periods both) | 107 to 50 s a run |
+| tddrift runs the trim point once a process, as the trim bench does | tests of the shared record | 8 to 5 runs a corner |
+| offset averages four samples over one period of f0 in a 1 us record instead of eight in 1.45 us | each of the 30 samples within 0.044 mV, 3 sigma 2.975 against 2.950 mV | 5841 to 4457 s |
+| tone starts at twice its amplitude for four tone periods, 6 us record instead of 14 us | gain +0.075 dB, still rising by 0.004 dB in 0.4 us (the 14 us record gave +0.049 dB, approaching from below); margins 1.299 and 5.058 ns over the last 2 us | about 30 minutes to 761 s |
+| reltol = 1e-4 instead of 5e-5, except the trim range and the tone | ringing f0 -0.1383%, +0.6843% and -0.1581% against -0.1362%, +0.6795% and -0.1586%, Q 17.984, 22.204 and 17.889 against 17.976, 22.216 and 17.895 at tt, ss_cold and ff_hot | 200, 210 and 190 s a ringing run against 263, 362 and 344 s, with ten runs sharing the cores against nine |
+
+The settling margins of the tone depend on which periods are judged. Over the last 1.2 us of the new
+record the integrate margin reads 2.069 ns, and over the last 2 us 1.299 ns. The last 2 us are judged, as
+before.
+
+These were tried and not kept. Device bypass (`.option bypass=1`) cut a ringing run by a quarter but moved
+f0 at ss_cold from +0.680% to +0.943% and Q from 22.22 to 20.61. The power-up bench keeps it, because its
+row allows 3%. Offset at reltol = 2e-4 halved the CPU of the 30 samples but moved one sample by 0.37 mV. A
+1.7 us power record, averaged from 0.7 us, read 7.7485 mW against 7.7447 mW and saved only 8% of the CPU.
+A fit of 12 samples instead of 14 moved f0 at ss_cold by 0.004%.

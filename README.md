@@ -98,10 +98,12 @@ The filter's sign-off simulates the int1 slice as drawn: `make layout` draws it,
 capacitance only, and `layout/merge_parallel.py` merges its parallel fingers and MIM units. Int2, the clock
 generator, the bias and the VCMI reference are simulated from their schematics, and Source reads
 "schematic, integ1 extracted" for the rows whose benches hold that mix. The loop and noise benches open
-the OTA loop inside both slices, so these two keep the schematic int1. Every simulation runs at reltol = 5e-5 with the KLU solver, because
-the extracted slice at the earlier reltol of 2e-4 moved f0 by 0.16% and Q by 1.3 from a 1e-5 run (design
-failure notes). With the same tolerances, single ringing runs of the schematic and the extracted int1
-(`signoff sim signoff/chibiq.toml ringing`, and the same with `--schematic`) compare as follows:
+the OTA loop inside both slices, so these two keep the schematic int1. Every simulation runs at reltol =
+1e-4 with the KLU solver, and the trim range and the tone at 5e-5, because the extracted slice at 2e-4
+moved f0 by 0.16% and Q by 1.3 from a 1e-5 run, while 1e-4 stays within 0.005% and 0.012 of 5e-5 at the
+three corners (design failure notes). At reltol = 5e-5, single ringing runs of the schematic and the
+extracted int1 (`signoff sim signoff/chibiq.toml ringing`, and the same with `--schematic`) compare as
+follows:
 
 | Corner | f0, schematic int1 | Q, schematic int1 | f0, extracted int1 | Q, extracted int1 |
 |---|---|---|---|---|

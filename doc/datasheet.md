@@ -204,7 +204,7 @@ growing or non-oscillating record, and an unparsable file are errors.
 ## Crossing corners
 
 The block benches were also run at the crossing corners by `make crossings` on the tree of commit ca12136,
-with `benches/crossings.toml` already at reltol = 5e-5 with KLU as in the sign-off (ss at 1.62 V and
+with `benches/crossings.toml` at reltol = 5e-5 with KLU, the sign-off tolerance of that time (ss at 1.62 V and
 -40 C with res and cap high and with res and cap low, ff at 1.62 V and 85 C, ff at 1.98 V and 85 C with
 res and cap high). The release bench there holds the schematic int1 slice. Every block worked at each of
 them, but the summing-node step after the release of CLR reached 15.6 mV at ff with res and cap high,

@@ -438,3 +438,19 @@ f0 at ss_cold from +0.680% to +0.943% and Q from 22.22 to 20.61. The power-up be
 row allows 3%. Offset at reltol = 2e-4 halved the CPU of the 30 samples but moved one sample by 0.37 mV. A
 1.7 us power record, averaged from 0.7 us, read 7.7485 mW against 7.7447 mW and saved only 8% of the CPU.
 A fit of 12 samples instead of 14 moved f0 at ss_cold by 0.004%.
+
+Four more solver settings were tried on the three ringing decks as `signoff sim signoff/chibiq.toml
+ringing` wrote them on the tree of 785138d, each run by ngspice alone in a copy, eight sharing the cores.
+The decks at reltol = 1e-4 with KLU took 194 s of user CPU a run on average (582 s for the three), with
+13829 time points at tt, about 690 in every clock period from the start of the record to its end:
+
+| Option added | f0 at tt, ss_cold, ff_hot | Q at tt, ss_cold, ff_hot | CPU a run |
+|---|---|---|---|
+| none | -0.1383%, +0.6843%, -0.1581% | 17.984, 22.204, 17.889 | 194 s on average |
+| `method=gear` | -0.1535%, +0.6796%, -0.1660% | 17.955, 22.164, 17.888 | 245 to 266 s |
+| `trtol=10` | -0.1386%, +0.6908%, not run | 18.060, 22.239, not run | 180 and 185 s |
+| `abstol=1e-10` | -0.1371%, +0.6847%, -0.1597% | 17.985, 22.198, 17.854 | 200 to 223 s |
+| `chgtol=1e-13` | -0.3101%, +0.7233%, not run | 15.853, 23.201, not run | 128 and 130 s |
+
+The charge tolerance sets the time step: a tenfold looser one halves the time points (6532 at tt) and
+moves Q by 2. None was kept.

@@ -454,3 +454,26 @@ The decks at reltol = 1e-4 with KLU took 194 s of user CPU a run on average (582
 
 The charge tolerance sets the time step: a tenfold looser one halves the time points (6532 at tt) and
 moves Q by 2. None was kept.
+
+Two cuts were tried once more on the tree of 785138d with `signoff sim ... --corner tt`, each beside a run at
+the sign-off's tolerance, and not kept. The trim range at reltol = 1e-4 moved the f0 of its first 16 codes by
+-0.0016% to +0.0040% from 5e-5, so a step moved by up to 0.005% (code 7 to 8: 0.2422% against 0.2369%),
+more than the 0.0035% between the largest step and its limit; the run was stopped there. The offset at
+reltol = 2e-4 moved sample 1 from 1.3188 to 1.6923 mV and sample 10 from 0.9737 to 1.2477 mV, the other
+ten samples compared by at most 0.02 mV; the runs were stopped after 12 samples.
+
+Four trim codes in one record were tried for the trim range and not kept. Each code after the first was
+set under a 0.185 us CLR pulse and released 1.7 us after the one before, with the same step and fit as the
+ringing bench, so eight records of 7.11 us took the place of 32 of 2.01 us (11.6% less simulated time).
+In `signoff sim ... trimrange --corner tt` on the tree of 785138d, with codes 0 to 3, 4 to 7 and so on in
+one record, each f0 came within -0.0012% to +0.0024% of its own run, but the fourth code of a record
+read about 0.001% higher than the others, and the steps 3 to 4, 11 to 12 and 19 to 20, which cross from
+one record to the next, read 0.0024% to 0.0029% lower. The largest step read 0.2438% against 0.2465%, a
+move in the limit's favour of most of the 0.0035% margin, for 4% of the sign-off's CPU.
+
+The same runs give the steps of every code at tt (5e-5, single runs). The four largest, 0.2377%, 0.2353%,
+0.2463% and 0.2443% from 3 to 4, 11 to 12, 19 to 20 and 27 to 28, are where bits 0 and 1 clear as bit 2
+sets; the steps where bit 0 alone sets are the smallest, 0.194% to 0.225%, and the mean step is 0.219%.
+This fits a shortfall in each bit's capacitance that does not scale with its weight, so that a step which
+clears low bits gains their shortfalls; it was not traced to a device. The steps also grow with the code,
+as D shrinks.

@@ -473,7 +473,7 @@ move in the limit's favour of most of the 0.0035% margin, for 4% of the sign-off
 
 The same runs give the steps of every code at tt (5e-5, single runs). The four largest, 0.2377%, 0.2353%,
 0.2463% and 0.2443% from 3 to 4, 11 to 12, 19 to 20 and 27 to 28, are where bits 0 and 1 clear as bit 2
-sets; the steps where bit 0 alone sets are the smallest, 0.194% to 0.225%, and the mean step is 0.219%.
+sets; the steps where bit 0 alone sets are the smallest on the whole, 0.194% to 0.225%, and the mean step is 0.219%.
 This fits a shortfall in each bit's capacitance that does not scale with its weight, so that a step which
 clears low bits gains their shortfalls; it was not traced to a device. The steps also grow with the code,
 as D shrinks.

@@ -419,7 +419,8 @@ Every other bench takes under 10 s. Almost all of an f0 run is spent in the 5 ns
 where ngspice takes about 300 time points. Between edges the 1 ns maximum step holds. 726 MOSFETs,
 with 3982 circuit equations, make 70% of the time device evaluation.
 
-These changes were kept:
+These changes were kept. With them the filter's sign-off spent 401 CPU minutes in the whole run of
+bf96ae3, which took 4248 s wall (the README has the CPU of each bench):
 
 | Change | Check | CPU |
 |---|---|---|

@@ -158,17 +158,17 @@ the filter with the schematic and with the extracted int1 slice.
 
 ## Curves
 
-The step ringing at tt, code 16, with the samples taken 1 ns before p2 ends, from the whole run on
-a72989d:
+The step ringing at tt, code 16, with the samples taken 1 ns before p2 ends, from the clean-clone run of
+bf96ae3:
 
 ![Step ringing](ringing_tt.png)
 
-f0 against the trim code at tt, from the trim-range run on e1c0db5:
+f0 against the trim code at tt, from the clean-clone run of bf96ae3:
 
 ![Trim range](trim_tt.png)
 
 The differential OTA loop of the integrators, broken at the OTA input behind the summing-node switch, from
-the whole run on a72989d:
+the clean-clone run of bf96ae3:
 
 ![Loop gain](loop_tt.png)
 

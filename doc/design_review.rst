@@ -157,57 +157,6 @@ gives the failing case, its severity, the fix taken and the test or run that cov
        minutes in its sign-off (679 on ac2f56a), so the goal is not met (listed in ``signoff/pending`` as
        ``ci_time``).
      - CPU and wall time of the whole run, recorded in the README.
-   * - R2.1
-     - A two-coefficient linear prediction fitted to a 43 mV ringing on 2 mV of output offset reads f0
-       about 1% low and Q near 12.7 (5 mV: 7% low), so the trim picks a code five steps high. The case
-       held when the two-coefficient fit was run on that synthetic record.
-     - serious
-     - The fit predicts x[n] = p1 x[n-1] + p2 x[n-2] + k, with a constant term.
-     - ``tests/test_fit.py`` (43 mV ringing on 15 mV and -15 mV offsets returns the known f0 and Q).
-   * - F1
-     - At ss_cold the right plates reset to VCM left each input pair's tail in triode, and the two
-       integrators latched in common mode (f0 -9.3%, Q 3.2).
-     - serious
-     - The summing nodes run at VCMI from ``vcmi_ref`` (replica input device on a replica tail, with a
-       follower), the right plates of A, C and I reset to VCMI, and the CMFB acts on the whole sink.
-     - ``release`` bench, rows ``tail_margin`` and ``ycm_step`` at every corner; rows ``f0_untrimmed``
-       and ``q`` at every corner.
-   * - F2
-     - The open-loop correction delay was 42.8 ns at ss_cold, leaving a 5.3 ns correct window.
-     - serious
-     - Td is 13/20 of the other phase, set by a ramp through like sinks and an auto-zeroed sense
-       inverter, with the logic delay cancelled by a replica path.
-     - ``clkgen`` bench, rows ``integrate_window``, ``correct_window`` and ``td_lock`` at every corner;
-       ``tddrift`` bench, row ``td_drift`` at the 12 held points (missed by 0.10 ns at tt, 1.62 V,
-       -40 C in the whole run of 5b58ae7, listed in ``signoff/pending``); fault ``short_extra_sinks``.
-   * - F3
-     - A clear that shorts D and B holds Y at VCM while the right plates reset to VCMI, so each
-       period pumps charge from VCMI and the correct window cuts the pair off.
-     - serious
-     - While CLR is high each summing node is connected to VCMI and each OTA's outputs are shorted.
-     - ``release`` bench, row ``ycm_step``: met on the schematic slice, missed with the extracted int1
-       slice (24 to 51 mV in single runs after 5b58ae7) while the drawn clear lines ran beside the CMFB
-       control, and met once they were moved (3.1 to 5.5 mV in the whole run on commit ac2f56a).
-   * - F4
-     - One held point at ff_hot sat at +0.49%, leaving no room for the extracted slice.
-     - moderate
-     - Td no longer drifts with the process, and the left-plate transfer gates of C and A are 40 ohm
-       gates, because a 150 ohm gate at mid-supply left the integrate part unsettled at ss, 1.62 V. In the
-       whole run on commit 5b58ae7, with the extracted int1 slice, the held f0 spans -0.12% to +0.47% at
-       tt, -0.03% to +0.15% at ff_hot and -0.45% to +0.73% at ss_cold, so ss_cold misses at 1.62 V,
-       85 C and the 0.3% target is met only at ff_hot.
-     - Row ``f0_trimmed`` at 12 points, listed in ``signoff/pending`` with three attempts.
-   * - F5
-     - One f0 run took 114 s of CPU and the whole run 243 CPU minutes.
-     - moderate
-     - The record is 2.01 us instead of 3.05 us, with f0 within 0.001% and Q within 0.002 of the long
-       record at tt. Looser time-step settings, a higher iteration limit and Gear integration were tried
-       and not kept (design failure notes). The trim at 27 C and 1.8 V now runs once a process instead of
-       once a held point. The extracted slice needs reltol = 5e-5, taken with KLU, where 2e-4 left f0
-       0.16% and Q 1.3 off a 1e-5 run at tt; 5e-5 holds within 0.01% and 0.01 of it at tt, ss_cold and
-       ff_hot. The whole run on commit ac2f56a took 7118 s wall and 679 CPU minutes in its sign-off, so
-       the goal is not met (listed in ``signoff/pending`` as ``ci_time``).
-     - CPU and wall time of the whole run, recorded in the README.
    * - F6
      - A slow drift under the ringing is read as extra damping by a two-pole fit.
      - minor

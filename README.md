@@ -93,7 +93,7 @@ minutes in the filter's sign-off. Both are far over the plan's goal of 30 minute
 
 CPU of each bench in that run, written by `doc/cpu_sample.py`, which read every process under the clone
 from /proc every 2 s beside the run. A process in a bench's folder counts for the bench, any other for its
-command name. The flow's OpenROAD steps work in `$FLOW_HOME` and are not counted, and each process loses
+command name. The flow's place-and-route stages run in `$FLOW_HOME` and are not counted, and each process loses
 up to 2 s, so the table sums to 24,233 s against the run's 24,488 s of user and system CPU:
 
 | Bench or step | Processes | CPU (s) | Share |

@@ -175,18 +175,19 @@ correct-phase loop and its CMFB at 1.62 V, -40 C.
 Two more pairs of ringing runs, at ss, 85 C, code 16, on the decks of 785138d (reltol = 1e-4, extracted
 int1) with int2's nodes saved, read f0 +0.99% at 1.62 V and +0.20% at 1.98 V. In the period from 1.8 us,
 after p2 rises (54.6 ns in at 1.62 V, 0.9 ns later than at 1.98 V) the differential X and Y move together
-within 2%, so the Y-X switch does not hold the settling back; A's right plate stands 7% to 10% above Y,
-as the charge still flowing through its gate would give. X falls from 3.10 mV at 61 ns to 0.24 mV at 81 ns at
+within 2%, so the Y-X switch does not hold the settling back; A's right plate stands 7% to 10% above Y, as
+the charge still flowing through its gate would give. X falls from 3.10 mV at 61 ns to 0.24 mV at 81 ns at
 1.62 V, a 7.7 to 7.9 ns time constant, and from 1.88 mV at 60 ns to 0.066 mV at 80 ns at 1.98 V, 5.9 to
 6.1 ns, against the 4.8 ns that the loop bench gave at these points in the CHIBIQ design review (section
-Review of the corners and the drawn slice, G1); the loop bench was not run here. Of the OTA's bias nodes, the tail, the CMFB control and the
-cascode gates vcn and vcp move by under 2 mV from 61 to 81 ns after their kick at the edge (the tail from
-0.287 to 0.297 V and back to 0.281 V between 53 and 56 ns at 1.62 V). The input cascode gate vci, kicked
-up 10 mV at 1.62 V and 18 mV at 1.98 V, undershoots by about 3 mV and recovers over those 20 ns, and VCMI
-climbs about 2 mV, alike at both supplies, so none of them shows the supply dependence. The output moves
-0.99 mV from 81 ns to the end of the period at 1.62 V and 0.25 mV at 1.98 V. The folding nodes sit 0.29 V below the supply at 1.62 V and 0.35 V at
-1.98 V, so the folding sources have less headroom at the low supply; whether they leave saturation there
-was not read, and the cause of the slower settling is still open.
+Review of the corners and the drawn slice, G1); the loop bench was not run here. Of the OTA's bias nodes,
+the tail, the CMFB control and the cascode gates vcn and vcp move by under 2 mV from 61 to 81 ns after
+their kick at the edge (the tail from 0.287 to 0.297 V and back to 0.281 V between 53 and 56 ns at 1.62
+V). The input cascode gate vci, kicked up 10 mV at 1.62 V and 18 mV at 1.98 V, undershoots by about 3 mV
+and recovers over those 20 ns, and VCMI climbs about 2 mV, alike at both supplies, so none of them shows
+the supply dependence. The output moves 0.99 mV from 81 ns to the end of the period at 1.62 V and 0.25 mV
+at 1.98 V. The folding nodes sit 0.29 V below the supply at 1.62 V and 0.35 V at 1.98 V, so the folding
+sources have less headroom at the low supply; whether they leave saturation there was not read, and the
+cause of the slower settling is still open.
 
 ## Compensation undone by the Y-X switch
 

@@ -1,19 +1,10 @@
 """Tests of the bench run times"""
 
-import importlib.util
 import os
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-
-
-def load():
-    spec = importlib.util.spec_from_file_location("bench_times", ROOT / "doc" / "bench_times.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from tests.scripts import load_script
 
 
 def run(folder, start, seconds):
@@ -24,7 +15,7 @@ def run(folder, start, seconds):
 
 
 def test_runs_add_up_by_bench(tmp_path):
-    times = load()
+    times = load_script("doc/bench_times.py")
     run(tmp_path / "ringing" / "tt", 1000.0, 263.0)
     run(tmp_path / "ringing" / "ss_cold", 1000.0, 362.0)
     run(tmp_path / "trim" / "tt_temp_85_vdd_1.62" / "held", 2000.0, 40.0)
@@ -37,7 +28,7 @@ def test_runs_add_up_by_bench(tmp_path):
 
 
 def test_deck_without_log_fails(tmp_path):
-    times = load()
+    times = load_script("doc/bench_times.py")
     (tmp_path / "tone" / "tt").mkdir(parents=True)
     (tmp_path / "tone" / "tt" / "run.sp").write_text("")
     with pytest.raises(times.TimesError, match="no run.log"):
@@ -45,6 +36,6 @@ def test_deck_without_log_fails(tmp_path):
 
 
 def test_missing_folder_fails(tmp_path):
-    times = load()
+    times = load_script("doc/bench_times.py")
     with pytest.raises(times.TimesError, match="no sign-off spec folder"):
         times.bench_times(tmp_path / "spec")

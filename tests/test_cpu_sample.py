@@ -1,21 +1,12 @@
 """Tests of the CPU sampling of a whole run"""
 
-import importlib.util
 import os
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-
-
-def load():
-    spec = importlib.util.spec_from_file_location("cpu_sample", ROOT / "doc" / "cpu_sample.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from tests.scripts import load_script
 
 
 def test_process_counts_for_its_bench_folder():
-    cpu = load()
+    cpu = load_script("doc/cpu_sample.py")
     root = "/clone"
     assert cpu.owner("/clone/build/signoff/chibiq/spec/trim/tt_temp_85_vdd_1.62/held", "ngspice", root) == "trim"
     assert cpu.owner("/clone/build/signoff/chibiq/spec/ringing/tt", "ngspice", root) == "ringing"
@@ -24,7 +15,7 @@ def test_process_counts_for_its_bench_folder():
 
 
 def test_totals_and_table():
-    cpu = load()
+    cpu = load_script("doc/cpu_sample.py")
     found = {"1:5": ("trim", 300.0), "2:5": ("trim", 200.0), "3:7": ("ringing", 100.0), "4:9": ("make", 0.2)}
     sums = cpu.totals(found)
     assert sums == {"trim": (2, 500.0), "ringing": (1, 100.0), "make": (1, 0.2)}
@@ -36,7 +27,7 @@ def test_totals_and_table():
 
 
 def test_reads_own_process():
-    cpu = load()
+    cpu = load_script("doc/cpu_sample.py")
     start, seconds, command, cwd = cpu.read_process(os.getpid())
     assert start > 0 and seconds >= 0
     assert command.startswith("python") or command.startswith("pytest")
@@ -44,5 +35,5 @@ def test_reads_own_process():
 
 
 def test_missing_process_reads_none():
-    cpu = load()
+    cpu = load_script("doc/cpu_sample.py")
     assert cpu.read_process(2 ** 22 + 1) is None

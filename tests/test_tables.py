@@ -1,24 +1,17 @@
 """Tests of the results tables and datasheet plots"""
 
-import importlib.util
 import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from tests.scripts import load_script
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "tables"
 
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "doc" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-tables = load("tables")
+tables = load_script("doc/tables.py")
 
 
 @pytest.fixture
@@ -337,7 +330,7 @@ def test_project_configurations_read():
 
 # Datasheet plots
 
-plots = load("plots")
+plots = load_script("doc/plots.py")
 
 
 def bandpass_db(frequency, f0=2.5e6, q=20.0):

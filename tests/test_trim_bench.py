@@ -1,18 +1,9 @@
 """Tests of the trim bench's shared trim runs"""
 
-import importlib.util
 from pathlib import Path
 
 from chibiq import trim
-
-ROOT = Path(__file__).resolve().parents[1]
-
-
-def load_bench():
-    spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from tests.scripts import load_script
 
 
 def fake_runs(module, monkeypatch, f0_centre):
@@ -34,7 +25,7 @@ def write(path, text):
 
 
 def test_points_of_one_process_share_the_trim(tmp_path, monkeypatch):
-    bench = load_bench()
+    bench = load_script("benches/trim.py")
     calls = fake_runs(bench, monkeypatch, 2.49e6)
     netlist = write(tmp_path / "cells.spice", ".subckt ota_fc a b\n.ends\n")
     first = write(tmp_path / "first.spice", "* ss temp=-40 vdd=1.62\n.temp 27\n.param vdd=1.8\n")
@@ -48,7 +39,7 @@ def test_points_of_one_process_share_the_trim(tmp_path, monkeypatch):
 
 
 def test_another_netlist_runs_its_own_trim(tmp_path, monkeypatch):
-    bench = load_bench()
+    bench = load_script("benches/trim.py")
     calls = fake_runs(bench, monkeypatch, 2.51e6)
     header = write(tmp_path / "header.spice", ".temp 27\n.param vdd=1.8\n")
     netlist = write(tmp_path / "cells.spice", ".subckt ota_fc a b\n.ends\n")

@@ -18,8 +18,8 @@ class FitError(ValueError):
     """A record that cannot give a pole pair."""
 
 
-def load_record(path):
-    # read whitespace columns: time, differential output, sampling phase
+def load_record(path, columns=3):
+    """Columns of a record: time, differential output, sampling phase, and any asked for after them."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -36,9 +36,9 @@ def load_record(path):
             values = [float(field) for field in fields]
         except ValueError:
             raise FitError(f"{path}:{number}: not a number in '{text[:60]}'") from None
-        if len(values) < 3:
-            raise FitError(f"{path}:{number}: expected 3 columns (time, vout, phase), found {len(values)}")
-        rows.append(values[:3])
+        if len(values) < columns:
+            raise FitError(f"{path}:{number}: expected {columns} columns (time, vout, phase, ...), found {len(values)}")
+        rows.append(values[:columns])
 
     if not rows:
         raise FitError(f"{path}: the record is empty")
@@ -47,7 +47,7 @@ def load_record(path):
         raise FitError(f"{path}: the record holds a value that is not finite")
     if np.any(np.diff(data[:, 0]) < 0):
         raise FitError(f"{path}: time does not increase")
-    return data[:, 0], data[:, 1], data[:, 2]
+    return tuple(data[:, k] for k in range(columns))
 
 
 def edges(time, signal, threshold, rising):
@@ -115,6 +115,27 @@ def fit_record(path, fs=FS_HZ, threshold=0.9, start=0.0, count=None):
     return result
 
 
+def input_residue(path, threshold=0.9, start=0.0, count=None):
+    """Int2's OTA input X at each sampling instant, as a fraction of the output's step since the last one.
+
+    The record's fourth column is X. With the correction complete, X at the end of the correct
+    window is the OTA's static error, a constant fraction of the step; what settles late adds to
+    it, and that part moves the integrator's gain and with it f0. The figure is the least-squares
+    slope of X on the step over the fitted samples.
+    """
+    time, value, phase, residue = load_record(path, columns=4)
+    instants, samples = sample_at_phase_end(time, value, phase, threshold, start=start)
+    if count is not None:
+        instants, samples = instants[:count], samples[:count]
+    if samples.size < MIN_SAMPLES:
+        raise FitError(f"{samples.size} samples: the residue needs at least {MIN_SAMPLES}")
+    steps = np.diff(samples)
+    if not np.any(steps):
+        raise FitError("the output does not move between samples: no step to refer X to")
+    inputs = np.interp(instants[1:], time, residue)
+    return float(np.dot(inputs, steps) / np.dot(steps, steps))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fit f0 and Q to the ringing of a CHIBIQ record.")
     parser.add_argument("record", help="columns: time (s), differential output (V), sampling phase (V)")
@@ -122,10 +143,13 @@ def main(argv=None):
     parser.add_argument("--threshold", type=float, default=0.9, help="phase level of the sampling edge (V)")
     parser.add_argument("--start", type=float, default=0.0, help="first instant to sample (s)")
     parser.add_argument("--count", type=int, default=None, help="samples to fit, from the first")
+    parser.add_argument("--residue", action="store_true", help="also print int2's settling residue (fourth column X)")
     args = parser.parse_args(argv)
 
     try:
         result = fit_record(args.record, args.fs, args.threshold, args.start, args.count)
+        if args.residue:
+            result["residue"] = input_residue(args.record, args.threshold, args.start, args.count)
     except FitError as error:
         print(f"fit: error: {error}", file=sys.stderr)
         return 1
@@ -135,6 +159,8 @@ def main(argv=None):
     print(f"f0_error_pct = {(result['f0_hz'] / F0_TARGET_HZ - 1) * 100:.4f}")
     print(f"q = {result['q']:.4f}")
     print(f"offset_mv = {result['offset'] * 1e3:.4f}")
+    if args.residue:
+        print(f"residue_pct = {result['residue'] * 100:.4f}")
     return 0
 
 

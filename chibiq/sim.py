@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from chibiq.fit import FitError, fit_record
+from chibiq.fit import FitError, fit_record, input_residue
 
 ROOT = Path(__file__).resolve().parents[1]
 RINGING_DECK = ROOT / "benches" / "ringing.sp"
@@ -120,3 +120,11 @@ def measure_f0(code, header, netlist, folder, options=None):
         return fit_record(Path(folder) / "ring.txt", start=RINGING_START_S, count=RINGING_SAMPLES)["f0_hz"]
     except FitError as error:
         raise SimError(f"code {code}: {error}") from None
+
+
+def residue_pct(folder):
+    """Int2's settling residue of a ringing run, in percent of the output step."""
+    try:
+        return 100 * input_residue(Path(folder) / "ring.txt", start=RINGING_START_S, count=RINGING_SAMPLES)
+    except FitError as error:
+        raise SimError(f"{folder}: {error}") from None

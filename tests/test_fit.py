@@ -161,3 +161,40 @@ def test_command_line_reports_error(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "f0_mhz = 2.500000" in out
     assert "q = 20.00" in out
+
+
+def stepped_record(path, share, count=20):
+    """Four-column record: the output steps through a ringing at each falling edge of the phase,
+    and X holds share of the step just taken."""
+    levels = ringing(2.5e6, 20, count=count + 1)
+    time = np.arange(0, (count + 1) * 100e-9, 0.5e-9)
+    period = np.floor(time / 100e-9).astype(int)
+    phase = np.where((time % 100e-9) < 50e-9, 1.8, 0.0)
+    value = levels[period]
+    steps = np.diff(levels, prepend=levels[0])
+    residue = share * steps[period]
+    np.savetxt(path, np.column_stack([time, value, phase, residue]))
+    return path
+
+
+@pytest.mark.parametrize("share", [0.0, 0.002, -0.005])
+def test_residue_of_a_known_share(tmp_path, share):
+    path = stepped_record(tmp_path / "ring.txt", share)
+    assert fit.input_residue(path, start=0.0, count=14) == pytest.approx(share, abs=1e-9)
+
+
+def test_residue_needs_a_fourth_column(tmp_path):
+    path = tmp_path / "ring.txt"
+    data = np.loadtxt(stepped_record(tmp_path / "four.txt", 0.001))
+    np.savetxt(path, data[:, :3])
+    with pytest.raises(fit.FitError, match="expected 4 columns"):
+        fit.input_residue(path)
+
+
+def test_residue_of_a_still_output_is_an_error(tmp_path):
+    time = np.arange(0, 2e-6, 0.5e-9)
+    phase = np.where((time % 100e-9) < 50e-9, 1.8, 0.0)
+    path = tmp_path / "ring.txt"
+    np.savetxt(path, np.column_stack([time, np.zeros_like(time), phase, np.zeros_like(time)]))
+    with pytest.raises(fit.FitError, match="does not move"):
+        fit.input_residue(path)

@@ -15,7 +15,12 @@ def fake_runs(module, monkeypatch, f0_centre):
         step = trim.F0_SENSITIVITY * trim.LSB_FRACTION
         return f0_centre * (1 + step * (code - trim.CODE_CENTRE))
 
+    # and for the settling residue of the run in a folder
+    def residue(folder):
+        return 0.25
+
     monkeypatch.setattr(module, "measure_f0", measure)
+    monkeypatch.setattr(module, "residue_pct", residue)
     return calls
 
 
@@ -31,9 +36,10 @@ def test_points_of_one_process_share_the_trim(tmp_path, monkeypatch):
     first = write(tmp_path / "first.spice", "* ss temp=-40 vdd=1.62\n.temp 27\n.param vdd=1.8\n")
     second = write(tmp_path / "second.spice", "* ss temp=85 vdd=1.98\n.temp 27\n.param vdd=1.8\n")
 
-    code = bench.shared_trim(first, netlist, tmp_path / "shared")
+    code, residue = bench.shared_trim(first, netlist, tmp_path / "shared")
     runs = len(calls)
-    assert bench.shared_trim(second, netlist, tmp_path / "shared") == code
+    assert bench.shared_trim(second, netlist, tmp_path / "shared") == (code, residue)
+    assert residue == 0.25
     assert len(calls) == runs
     assert all(folder.parent.parent == tmp_path / "shared" for _, folder in calls)
 

@@ -13,8 +13,8 @@ vvin vin 0 0
 save v(xdut.vcmi) v(xdut.xint1.ya) v(xdut.xint1.yb) v(xdut.xint2.ya) v(xdut.xint2.yb)
 save v(xdut.xint1.xota_tail)
 save @m.xdut.xint2.xota.xtail.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xint2.xota.xtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-echo "release: CLR held 0.5 us, then three periods"
-tran 1n 0.8u
+echo "release: CLR held 0.5 us, then one period"
+tran 1n 0.6u
 
 * common mode of the summing nodes and the tail margins
 let ycm1 = (v(xdut.xint1.ya) + v(xdut.xint1.yb)) / 2

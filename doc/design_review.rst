@@ -168,3 +168,39 @@ gives the failing case, its severity, the fix taken and the test or run that cov
      - minor
      - Both switches go to VCMI in both slices.
      - ``ip/integ1.spice``, ``ip/integ2.spice``; the drawn slice passes LVS against them.
+   * - G1
+     - At ss, 85 C the held f0 follows the supply (+0.99% at 1.62 V, +0.20% at 1.98 V, code 16), and
+       int2's X decays more slowly through the integrate part than the loop bench's crossover gives.
+     - serious
+     - Not mended. Scratch runs put the cause on the gate drive of the switches on VCMI: a 1.98 V swing
+       on the clock lines of int2 or int1 alone takes 0.5% to 0.6% off at 1.62 V, while the OTA's
+       supply, the switches' widths and the Y-X gate's size leave the spread between the supply ends
+       unchanged (design failure notes).
+     - Rows ``f0_trimmed`` and ``f0_held`` (0.3%) at the 12 held points, and ``settle_drift``, int2's
+       OTA input at the end of the correct window per output step at each held point less at the trim
+       point, read from the trim bench's own runs; all three listed in ``signoff/pending``.
+   * - G2
+     - The whole run sits near CI's time limit.
+     - serious
+     - The settling row reads the trim bench's held and trim-point runs, with int2's X added to the
+       ringing record, and no f0 run is added. The release bench now stops one period after the
+       release (0.6 us instead of 0.8 us), as it runs at the 12 held points.
+     - CPU and wall time of the whole run and the CPU of each bench, in the README; ``ci_time`` in
+       ``signoff/pending``.
+   * - G3
+     - ycm_step and tail_margin were judged at three corners only; ycm_step is 13.6 mV at ss, 85 C,
+       1.62 V.
+     - moderate
+     - Both rows also run at the 12 held points. VCMI's recovery is not mended: the reference dips to
+       0.57 V at the start of the clear and climbs back on its 60 uA pull-up into about 60 pF of
+       summing-node capacitance, and the known mend lowers Q at every corner (design failure notes).
+     - Rows ``tail_margin_held`` and ``ycm_step_held`` (release bench at the 12 held points);
+       ``ycm_step_held`` and ``crossing_ycm_step`` listed in ``signoff/pending``.
+   * - G4
+     - Q, the trim step and the trimmed f0 at tt stand within 5% of their limits.
+     - moderate
+     - The trim steps are explained bit by bit from the drawn slice's couplings of the trim bottom
+       plates to both summing nodes (``doc/trim_weights.py``); bit 2 is 2.5% heavy and bit 1 2.4% light,
+       which makes the codes where bit 2 sets the largest steps. The layout and Q are unchanged.
+     - Rows ``q_centred`` (18 to 22), ``trim_step_tight`` (0.22%) and ``f0_held`` (0.3%), each listed
+       in ``signoff/pending``; ``tests/test_trim_weights.py``.

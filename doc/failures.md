@@ -495,3 +495,106 @@ sets; the steps where bit 0 alone sets are the smallest on the whole, 0.194% to 
 This fits a shortfall in each bit's capacitance that does not scale with its weight, so that a step which
 clears low bits gains their shortfalls; it was not traced to a device. The steps also grow with the code,
 as D shrinks.
+
+## Held f0 at ss, 85 C follows the switches' gate drive, not their size
+
+Scratch copies of the ringing deck of the held point ss, 85 C (tree of f31cecc, int1 extracted, code 16,
+reltol = 1e-4), each run once with ngspice, separated what moves f0 between the supply ends. The deck
+itself reads +0.99% at 1.62 V and +0.20% at 1.98 V.
+
+| Change at 1.62 V | f0 | Q |
+|---|---|---|
+| none | +0.99% | 18.84 |
+| clock generator on its own 1.98 V supply, the rest at 1.62 V | +0.40% | 19.59 |
+| int2's OTA on a 1.98 V supply | +1.00% | 18.72 |
+| int2's CMFB on a 1.98 V supply | +0.99% | 18.85 |
+| bias and VCMI reference on a 1.98 V supply | +0.75% | 17.93 |
+| every clock line into both slices through a unity copy (reference for the next rows) | +1.03% | 19.31 |
+| int2's lines at 1.98 V swing (high level 1.98 V, low level of the complements -0.36 V) | +0.51% | 17.75 |
+| int1's lines at 1.98 V swing | +0.38% | 17.89 |
+| int2's p2c pair alone (Y-X gate and Ch-to-VCMI gate) at 1.98 V swing | +0.53% | 17.27 |
+| int2's p2 pair alone | +0.96% | 19.81 |
+| int2's p2k pair alone | +1.01% | 19.44 |
+| int1's p2 and p2e pairs alone | +0.78% | 18.80 |
+
+The copies are behavioural sources with 20 ohm behind them, so these rows locate the cause and are
+not a circuit. The OTA, its CMFB and its supply headroom play no part; the gate drive of the switches
+does, and most of int2's share sits on the two gates that p2c drives. In those runs X decays with the
+same 7.9 ns time constant with or without the boost (2.60 mV at 10 ns and 0.74 mV at 20 ns after p2
+rises), so the slow tail of X is not what moves f0 there either.
+
+Sizes do not do what the gate drive does. With the schematic int1 in the same deck (+0.48% at 1.62 V,
+-0.15% at 1.98 V, a spread of 0.63%):
+
+| Change in both slices | 1.62 V | 1.98 V | Spread |
+|---|---|---|---|
+| Y-X gate a 150 ohm gate | +0.64% | -0.03% | 0.66% |
+| Y-X gate a 600 ohm gate | +0.37% | not run | |
+| Y-X gate with twice the nfet | +0.69% | -0.10% | 0.79% |
+| Y-X gate and Ch-to-VCMI gate with twice the nfet | +0.65% | -0.15% | 0.80% |
+| Y-X gate with twice the nfet and half the pfet | +0.79% | +0.03% | 0.76% |
+| Ch-to-VCMI gate a 40 ohm gate | +0.65% | +0.02% | 0.63% |
+| Ch-to-VCMI gate a 600 ohm gate | +0.58% | -0.20% | 0.78% |
+
+VCMI held by an ideal source (the extracted int1 again) reads +0.82% at 1.62 V and +0.16% at 1.98 V at
+its own level of 0.964 V and 1.004 V, so VCMI's kick each period adds 0.17% at 1.62 V and 0.04% at
+1.98 V. VCMI 50 mV and 100 mV lower gives +0.94% and +1.04% at 1.62 V, and 50 mV and 100 mV higher
++0.65% and +0.46% (Q 17.62 and 16.93); at 1.98 V the same steps move f0 by under 0.12%. The summing
+nodes, Ch's plate Q and the OTA inputs sit at VCMI, 0.95 V to 0.96 V on a 1.62 V supply, where the nfet
+of every gate on them has about 0.67 V of gate drive against a threshold raised by the body, so these
+gates conduct through their pfets alone at 1.62 V and through both devices at 1.98 V. What a larger
+gate drive changes that a wider device does not is where in each clock edge a gate turns on and off;
+which edge of which gate sets the 0.8% was not found, and the circuit is unchanged. The next probes are
+the pfet and nfet halves of the p2c boost apart, and the switching instants of the gates on VCMI
+against the correct window.
+
+The held points now carry a settling row of the project's own, `settle_drift`: int2's differential OTA
+input X one nanosecond before p2 falls, as a least-squares share of the output's step over the 13 steps
+that the fit reads, at the held point less at the trim point of the same process (`chibiq.fit`,
+`input_residue`). At ss, 85 C the record above gives 0.537% at 1.62 V, and a `signoff sim ... ringing
+--corner ss_cold --at vdd=1.8 --at temp=27` run gives 0.281% at the trim point (code 16), so the row's
+0.15% (about 0.3% of f0, from the 0.41% between the supply ends that moved f0 by 0.79%) is missed there.
+
+## Trim steps of the drawn slice
+
+The largest steps of the trim range come from the drawn int1. `python3 doc/trim_weights.py
+build/extracted/integ1_merged.spice` adds to each bit's MIM units the extracted capacitance from its
+bottom plate to its own summing node and takes off that to the other side's (a cleared bit's plate sits
+on its own output, which moves against the other side's), and gives, on the extraction of f31cecc:
+
+| Bit | MIM (fF) | Own summing node (fF) | Other summing node (fF) | Weight (fF) | Weight / bit 0 |
+|---|---|---|---|---|---|
+| 0 | 9.24 | 1.49 | 1.09 | 9.65 | 1.000 |
+| 1 | 18.49 | 2.04 | 1.68 | 18.85 | 1.953 |
+| 2 | 36.98 | 4.36 | 1.79 | 39.55 | 4.098 |
+| 3 | 73.96 | 7.05 | 2.22 | 78.79 | 8.165 |
+| 4 | 147.92 | 12.18 | 3.31 | 156.79 | 16.247 |
+
+Bit 1 is 2.4% light (side b's bit 1 couples 2.24 fF to ya) and bit 2 2.5% heavy, so each code at which
+bit 2 sets while bits 0 and 1 clear takes 11.05 fF out of D where the mean step takes 9.8 fF. With int2 at
+binary weights and f0 as (D1 D2)^-0.66, the script's model gives the largest steps at 27 to 28, 19 to 20,
+23 to 24, 11 to 12 and 3 to 4 (0.2394% to 0.2299%, mean 0.2201%), against 0.2465%, 0.2443%, 0.2377% and
+0.2353% read by the trim range at 19 to 20, 27 to 28, 3 to 4 and 11 to 12 (mean 0.219%). The model has the
+codes and most of the excess; the rest was not traced. The nominal step is 0.214% of f0 at code 16 (one
+9.245 fF unit of 5708 fF, times 1.32), not 0.162%, which is the unit's share of D, and f0's steps grow
+by 2.5% from code 16 to code 31 as D shrinks, so binary weights alone would give 0.2195% at the top.
+A largest step within 0.22% therefore needs bottom-plate couplings that scale with the bit and a
+slightly smaller unit, with the trim range's margin of 0.36% at each end to pay for it. The couplings
+follow the array's channels, which order their tracks by name; which tracks of ya and yb run beside
+which bottom-plate tracks was not checked one by one, and the layout is unchanged.
+
+## Summing-node step at the held points
+
+`signoff sim signoff/chibiq.toml release --corner ss_cold --at vdd=1.62,1.98 --at temp=-40,85` on the
+tree of f31cecc with the new rows gives ycm_step 5.47, 1.81, 13.60 and 16.30 mV at (1.62 V, -40 C),
+(1.98 V, -40 C), (1.62 V, 85 C) and (1.98 V, 85 C), and tail_margin 0.155 V to 0.157 V. A scratch copy of
+the point 1.98 V, 85 C with VCMI, the summing nodes and the reference's nodes saved shows VCMI falling
+from 0.994 V to 0.571 V in the first 5 ns, as the operating point's outputs near the supply come down,
+and climbing back at about 1 mV/ns (0.709, 0.804, 0.912 and 0.947 V at 100, 200, 400 and 499 ns). At
+60 uA that is about 60 pF, the summing nodes' capacitance to the held outputs that CLR ties to VCMI. The
+reference's own node is back within 0.1 V by 200 ns; VCMI is not, and it is still 47 mV low when CLR
+falls. The known mend (twice the pull-up and the follower, half the filter capacitor) gave 3.2 to 6.7 mV
+but lowered Q at every corner by 0.27 to 0.38, and an ideal VCMI lowers Q the same way in the runs of
+the section before, so a stiffer VCMI trades Q for the step; it is not taken. A pull-up that acts only
+while VCMI stands below the reference's node needs a device whose gate sits a threshold above VCMI,
+about 1.6 V at ss, 85 C, 1.62 V; it was not built.

@@ -516,10 +516,16 @@ itself reads +0.99% at 1.62 V and +0.20% at 1.98 V.
 | int2's p2 pair alone | +0.96% | 19.81 |
 | int2's p2k pair alone | +1.01% | 19.44 |
 | int1's p2 and p2e pairs alone | +0.78% | 18.80 |
+| every line through a unity copy with 20 ohm behind it (reference for the next rows) | +0.99% | 19.44 |
+| int2's p2c alone at 1.98 V, its complement as it is (nfets of the pair) | +0.67% | 18.36 |
+| int2's p2c complement alone at -0.36 V low level (pfets of the pair) | +0.81% | 19.03 |
+| int1's p1c pair alone (int1's Y-X and Ch-to-VCMI gates) | +0.75% | 18.10 |
+| int1's p1 pair alone | +0.82% | 19.88 |
 
-The copies are behavioural sources with 20 ohm behind them, so these rows locate the cause and are
-not a circuit. The OTA, its CMFB and its supply headroom play no part; the gate drive of the switches
-does, and most of int2's share sits on the two gates that p2c drives. In those runs X decays with the
+The copies are behavioural sources (with 20 ohm behind them from the reference row on, which moved f0
+by under 0.04%), so these rows locate the cause and are not a circuit. Runs with a p2c or p2k copy
+delayed by 0.5 ns through a matched line found no operating point and gave no figure. The OTA, its CMFB and its supply headroom play no part; the gate drive of the switches
+does, and most of int2's share sits on the two gates that p2c drives, two thirds of it on their nfets. In those runs X decays with the
 same 7.9 ns time constant with or without the boost (2.60 mV at 10 ns and 0.74 mV at 20 ns after p2
 rises), so the slow tail of X is not what moves f0 there either.
 

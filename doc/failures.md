@@ -548,7 +548,7 @@ its own level of 0.964 V and 1.004 V, so VCMI's kick each period adds 0.17% at 1
 +0.65% and +0.46% (Q 17.62 and 16.93); at 1.98 V the same steps move f0 by under 0.12%. The summing
 nodes, Ch's plate Q and the OTA inputs sit at VCMI, 0.95 V to 0.96 V on a 1.62 V supply, where the nfet
 of every gate on them has about 0.67 V of gate drive against a threshold raised by the body, so these
-gates conduct through their pfets alone at 1.62 V and through both devices at 1.98 V. What a larger
+gates lean on their pfets at 1.62 V and less so at 1.98 V; the devices' operating points were not read. What a larger
 gate drive changes that a wider device does not is where in each clock edge a gate turns on and off;
 which edge of which gate sets the 0.8% was not found, and the circuit is unchanged. The next probes are
 the pfet and nfet halves of the p2c boost apart, and the switching instants of the gates on VCMI

@@ -57,6 +57,7 @@ The filter (`signoff/chibiq.toml`), from the clean-clone run of .ci/run on commi
 | logic_route | at most 0 | 0 |  |  | configured netlist | met |
 | f0_untrimmed_tt (own) | -1 to 1 % | -0.1383 |  |  | schematic, integ1 extracted | met |
 | q_tt (own) | 17 to 23 | 17.984 |  |  | schematic, integ1 extracted | met |
+| q_centred (own) | 18 to 22 |  |  |  |  | open, not measured |
 | integrate_margin (own) | at least 1 ns | 1.299 |  |  | schematic, integ1 extracted | met |
 | correct_margin (own) | at least 1 ns | 5.058 |  |  | schematic, integ1 extracted | met |
 | td_drift (own) | -0.5 to 0.5 ns | -0.0325 to +0.5979 | -0.1648 to +0.069 | -0.2424 to +0.3534 | schematic | open, missed |
@@ -65,6 +66,11 @@ The filter (`signoff/chibiq.toml`), from the clean-clone run of .ci/run on commi
 | td_lock (own) | at most 5 | 4.03 | 4.5462 | 4.0231 | schematic | met |
 | tail_margin (own) | at least 0.1 V | 0.17645 | 0.1558 | 0.18424 | schematic, integ1 extracted | met |
 | ycm_step (own) | at most 10 mV | 3.0591 | 5.4728 | 4.7858 | schematic, integ1 extracted | met |
+| tail_margin_held (own) | at least 0.1 V |  |  |  |  | not measured |
+| ycm_step_held (own) | at most 10 mV |  |  |  |  | open, not measured |
+| f0_held (own) | -0.3 to 0.3 % |  |  |  |  | open, not measured |
+| settle_drift (own) | -0.15 to 0.15 % |  |  |  |  | open, not measured |
+| trim_step_tight (own) | at most 0.22 % |  |  |  |  | open, not measured |
 | ota_a0 (own) | at least 50 dB | 61.053 | 62.719 | 57.935 | schematic | met |
 | powerup_f0 (own) | -3 to 3 % | -0.3478 | +0.4618 | -0.444 | schematic, integ1 extracted | met |
 | powerup_code (own) | 0 to 0 | 0 | 0 | 0 | schematic, integ1 extracted | met |

@@ -120,6 +120,7 @@ From the clean-clone run of .ci/run on commit bf96ae3, 2026-12-25, configuration
 |---|---|---|---|---|---|---|---|
 | f0_untrimmed_tt | Untrimmed f0 error from 2.5 MHz at code 16, at tt | -1 to 1 % | -0.1383 % | tt |  | schematic, integ1 extracted | met |
 | q_tt | Quality factor from the step ringing, at tt | 17 to 23 | 17.984 | tt |  | schematic, integ1 extracted | met |
+| q_centred | Quality factor from the step ringing, one inside each end of the locked row, kept for drawing int2 | 18 to 22 |  |  |  |  | open, not measured |
 | integrate_margin | Spare time of the integrate part after settling within 1 mV, full-swing tone, worst integrator | at least 1 ns | 1.299 ns | tt |  | schematic, integ1 extracted | met |
 | correct_margin | Spare time of the correct part after settling within 1 mV, full-swing tone, worst integrator | at least 1 ns | 5.058 ns | tt |  | schematic, integ1 extracted | met |
 | td_drift | Correction delay at a held point less its value at 27 C and 1.8 V, same process | -0.5 to 0.5 ns | +0.5979 ns | tt, 1.62 V, -40 C | -0.2424 to +0.5979 | schematic | open, missed |
@@ -128,6 +129,11 @@ From the clean-clone run of .ci/run on commit bf96ae3, 2026-12-25, configuration
 | td_lock | CLK periods from the first clock edge until Td is within 0.5 ns of its final value | at most 5 | 4.5462 | ss_cold | 4.0231 to 4.5462 | schematic | met |
 | tail_margin | Input pair tail Vds less Vdsat, worse OTA, at the release of CLR and one period later | at least 0.1 V | 0.1558 V | ss_cold | 0.1558 to 0.18424 | schematic, integ1 extracted | met |
 | ycm_step | Move of either slice's summing-node common mode in the first period after the release of CLR | at most 10 mV | 5.4728 mV | ss_cold | 3.0591 to 5.4728 | schematic, integ1 extracted | met |
+| tail_margin_held | tail_margin at the held points of f0_trimmed | at least 0.1 V |  |  |  |  | not measured |
+| ycm_step_held | ycm_step at the held points of f0_trimmed | at most 10 mV |  |  |  |  | open, not measured |
+| f0_held | f0_trimmed within 0.3%, at the same points | -0.3 to 0.3 % |  |  |  |  | open, not measured |
+| settle_drift | Int2's OTA input at the end of the correct window per output step, held point less the trim point | -0.15 to 0.15 % |  |  |  |  | open, not measured |
+| trim_step_tight | Largest f0 step between adjacent codes, against a binary step of 0.214% at code 16 | at most 0.22 % |  |  |  |  | open, not measured |
 | ota_a0 | OTA DC gain with its CMFB, inputs at VCMI and outputs at VCM | at least 50 dB | 57.935 dB | ff_hot | 57.935 to 62.719 | schematic | met |
 | powerup_f0 | Ringing f0 error from 2.5 MHz after a supply ramp, reset and clear by the routed logic, code 15 from TRIM_IN | -3 to 3 % | +0.4618 % | ss_cold | -0.444 to +0.4618 | schematic, integ1 extracted | met |
 | powerup_code | Code at the filter's TRIM pins during the ringing less the code on TRIM_IN | 0 to 0 | 0 | ff_hot |  | schematic, integ1 extracted | met |

@@ -118,10 +118,11 @@ def fit_record(path, fs=FS_HZ, threshold=0.9, start=0.0, count=None):
 def input_residue(path, threshold=0.9, start=0.0, count=None):
     """Int2's OTA input X at each sampling instant, as a fraction of the output's step since the last one.
 
-    The record's fourth column is X. With the correction complete, X at the end of the correct
-    window is the OTA's static error, a constant fraction of the step; what settles late adds to
-    it, and that part moves the integrator's gain and with it f0. The figure is the least-squares
-    slope of X on the step over the fitted samples.
+    The record's fourth column is X. At the end of the correct window X holds the OTA's static
+    error, which follows the output's level, and whatever of the period's step has not settled,
+    which moves the integrator's gain and with it f0. The figure is the least-squares slope of X
+    on the step over the fitted samples. Near fs/4 the output's level projects onto its step by
+    about one half, so a static error of -V/A0 reads as about -0.5/A0.
     """
     time, value, phase, residue = load_record(path, columns=4)
     instants, samples = sample_at_phase_end(time, value, phase, threshold, start=start)

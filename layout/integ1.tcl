@@ -809,7 +809,23 @@ foreach {lower upper} $cap_rows {
         set base [expr {$pins_top + 0.3}]
     }
     set nets [lsort -unique [concat {*}[lmap s [concat $lower $upper] {lrange $s 0 1}]]]
-    lassign [channel_tracks $nets $base 0.4] tracks height
+
+    # In the channel of the trim bits, name order stacked ya and yb on metal4 over the bottom
+    # plates' metal2 tracks, which made bit 2 2.5% heavy and bit 1 2.4% light. The summing nodes
+    # now run last on metal2, between the outputs and beyond vss, with no metal above them.
+    set share 0.4
+    if {[lsearch -glob $nets bottom_*] >= 0} {
+        set others {vss v1n ya yb v1p v2n v2p}
+        set rest {}
+        foreach net $nets {
+            if {![string match bottom_* $net] && $net ni $others} {lappend rest $net}
+        }
+        set order [concat [lsearch -all -inline -glob $nets bottom_*] $rest $others]
+        if {[lsort $order] ne [lsort $nets]} {error "integ1: the trim channel holds $nets"}
+        set nets $order
+        set share [expr {2.0 / [llength $nets] + 0.001}]
+    }
+    lassign [channel_tracks $nets $base $share] tracks height
     set y [expr {$base + $height + 0.6}]
     if {[llength $upper] > 0} {
         set lowest 0

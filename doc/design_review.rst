@@ -200,7 +200,9 @@ gives the failing case, its severity, the fix taken and the test or run that cov
      - Q, the trim step and the trimmed f0 at tt stand within 5% of their limits.
      - moderate
      - The trim steps are explained bit by bit from the drawn slice's couplings of the trim bottom
-       plates to both summing nodes (``doc/trim_weights.py``); bit 2 is 2.5% heavy and bit 1 2.4% light,
-       which makes the codes where bit 2 sets the largest steps. The layout and Q are unchanged.
+       plates to both summing nodes (``doc/trim_weights.py``); bit 2 was 2.5% heavy and bit 1 2.4% light,
+       because the summing-node tracks ran over the bottom plates' tracks. The trim channel now routes
+       the summing nodes apart from them (bit weights within 0.7% of binary), and the largest step fell
+       from 0.2465% to 0.2345% in the whole run of 834c04e. Q is not centred.
      - Rows ``q_centred`` (18 to 22), ``trim_step_tight`` (0.22%) and ``f0_held`` (0.3%), each listed
        in ``signoff/pending``; ``tests/test_trim_weights.py``.

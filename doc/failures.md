@@ -585,9 +585,24 @@ codes and most of the excess; the rest was not traced. The nominal step is 0.214
 9.245 fF unit of 5708 fF, times 1.32), not 0.162%, which is the unit's share of D, and f0's steps grow
 by 2.5% from code 16 to code 31 as D shrinks, so binary weights alone would give 0.2195% at the top.
 A largest step within 0.22% therefore needs bottom-plate couplings that scale with the bit and a
-slightly smaller unit, with the trim range's margin of 0.36% at each end to pay for it. The couplings
-follow the array's channels, which order their tracks by name; which tracks of ya and yb run beside
-which bottom-plate tracks was not checked one by one, and the layout is unchanged.
+slightly smaller unit, with the trim range's margin of about 0.35% at each end to pay for it. The couplings
+come from the one channel of the array that holds the trim bottom plates, between its two centre rows.
+It ordered its 17 tracks by name: the ten bottom plates and v1n on metal2, and v1p, v2n, v2p, vss, ya
+and yb on metal4 above them, so ya's track (y = 269.53 um) lay over bottom_b1's (269.56 um) and yb's
+(270.17 um) between bottom_b2's and bottom_b3's (the track list that the layout script builds, printed
+from a scratch copy of it).
+
+The channel now takes the bottom plates first and vss, v1n, ya, yb and v1p last on metal2, with only
+v2n and v2p on metal4 over the bottom plates, so no summing-node track has a bottom plate beside or under
+it. The channel is 1.76 um taller and the slice 102,580 um2 (`signoff run signoff/integ1.toml` passes).
+The script then reads the weights 1, 1.987, 3.983, 7.967 and 15.977 of bit 0, and models a largest step
+of 0.2256% at 30 to 31, where the binary array's growth with the code puts it. In the whole run of
+834c04e the trim range reads a largest step of 0.2345% at 25 to 26 (0.2296% at 29 to 30, 0.2292% at 15
+to 16), a mean of 0.2177%, and a range of -3.35% to +3.39%. So the codes where bit 2 sets are no longer
+the largest steps, and trim_step_tight (0.22%) is still missed by what the model does not hold. With
+the summing nodes beside their own outputs, D grew: the untrimmed f0 moved from -0.138% to -0.317% at
+tt, from +0.684% to +0.528% at ss_cold and from -0.158% to -0.365% at ff_hot, and Q from 17.98, 22.20
+and 17.89 to 18.05, 22.25 and 17.94.
 
 ## Summing-node step at the held points
 

@@ -10,8 +10,10 @@ F0_TARGET_HZ = 2.5e6
 # f0 moves -1.32% for +1% on both D and B at fs/4
 F0_SENSITIVITY = 1.32
 
-# one 2 um x 2 um unit (9.245 fF) against D = B = 5708 fF at code 16, both at tt
-LSB_FRACTION = 9.245 / 5708.0
+# one 2 um x 2 um unit against D = B at code 16, both at tt
+UNIT_FF = 9.245
+D_CENTRE_FF = 5708.0
+LSB_FRACTION = UNIT_FF / D_CENTRE_FF
 
 
 class TrimError(ValueError):

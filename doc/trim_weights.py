@@ -12,10 +12,11 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from chibiq.trim import CODE_CENTRE, CODE_MAX, D_CENTRE_FF, F0_SENSITIVITY, UNIT_FF  # noqa: E402
+
 BITS = 5
-UNIT_FF = 9.245          # one 2 um x 2 um MIM unit at tt, as chibiq.trim.LSB_FRACTION
-D_CENTRE_FF = 5708.0     # D at code 16, four low bits clear
-EXPONENT = 0.66          # f0 against D of one integrator
+EXPONENT = F0_SENSITIVITY / 2  # f0 against D of one integrator
 SIDES = {"a": ("ya", "yb"), "b": ("yb", "ya")}
 NODE = re.compile(r"^xs([ab])_xtrim_bottom(\d)$", re.I)
 
@@ -51,27 +52,27 @@ def couplings(path):
     return found
 
 
+def summing_node(found, bit, which):
+    """Mean over both sides of a bit's coupling to its own (0) or the other side's (1) summing node."""
+    return sum(found.get((side, bit, nodes[which]), 0.0) for side, nodes in SIDES.items()) / len(SIDES)
+
+
 def weights(found):
     """Differential weight of each bit in fF, the mean of both sides."""
-    result = []
-    for bit in range(BITS):
-        total = 0.0
-        for side, (own, other) in SIDES.items():
-            total += (1 << bit) * UNIT_FF + found.get((side, bit, own), 0.0) - found.get((side, bit, other), 0.0)
-        result.append(total / len(SIDES))
-    return result
+    return [(1 << bit) * UNIT_FF + summing_node(found, bit, 0) - summing_node(found, bit, 1) for bit in range(BITS)]
 
 
 def steps(drawn):
     """f0 step in percent from each code to the next, int1 with the drawn weights."""
     binary = [(1 << bit) * UNIT_FF for bit in range(BITS)]
-    base = D_CENTRE_FF - 15 * UNIT_FF  # every trim bit set: none in the feedback
+    # every trim bit set leaves none in the feedback; code 16 keeps the four low bits in it
+    base = D_CENTRE_FF - (CODE_MAX - CODE_CENTRE) * UNIT_FF
 
     def capacitor(weight, code):
         return base + sum(weight[bit] for bit in range(BITS) if not (code >> bit) & 1)
 
-    f0 = [(capacitor(drawn, code) * capacitor(binary, code)) ** -EXPONENT for code in range(32)]
-    return [(f0[code + 1] / f0[code] - 1) * 100 for code in range(31)]
+    f0 = [(capacitor(drawn, code) * capacitor(binary, code)) ** -EXPONENT for code in range(CODE_MAX + 1)]
+    return [(f0[code + 1] / f0[code] - 1) * 100 for code in range(CODE_MAX)]
 
 
 def report(found):
@@ -81,12 +82,10 @@ def report(found):
     lines = ["| Bit | MIM (fF) | Own summing node (fF) | Other summing node (fF) | Weight (fF) | Weight / bit 0 |",
              "|---|---|---|---|---|---|"]
     for bit in range(BITS):
-        own = sum(found.get((side, bit, SIDES[side][0]), 0.0) for side in SIDES) / len(SIDES)
-        other = sum(found.get((side, bit, SIDES[side][1]), 0.0) for side in SIDES) / len(SIDES)
-        lines.append(f"| {bit} | {(1 << bit) * UNIT_FF:.2f} | {own:.2f} | {other:.2f} | {drawn[bit]:.2f} "
-                     f"| {drawn[bit] / drawn[0]:.3f} |")
+        lines.append(f"| {bit} | {(1 << bit) * UNIT_FF:.2f} | {summing_node(found, bit, 0):.2f} "
+                     f"| {summing_node(found, bit, 1):.2f} | {drawn[bit]:.2f} | {drawn[bit] / drawn[0]:.3f} |")
     lines += ["", "| Codes | f0 step (%) | Step / mean |", "|---|---|---|"]
-    for code in sorted(range(31), key=lambda c: -step[c])[:8]:
+    for code in sorted(range(CODE_MAX), key=lambda c: -step[c])[:8]:
         lines.append(f"| {code} to {code + 1} | {step[code]:.4f} | {step[code] / mean:.3f} |")
     lines.append(f"| mean | {mean:.4f} | 1 |")
     return "\n".join(lines)

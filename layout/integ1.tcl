@@ -813,17 +813,20 @@ foreach {lower upper} $cap_rows {
     # In the channel of the trim bits, name order stacked ya and yb on metal4 over the bottom
     # plates' metal2 tracks, which made bit 2 2.5% heavy and bit 1 2.4% light. The summing nodes
     # now run last on metal2, between the outputs and beyond vss, with no metal above them.
+    # channel_tracks puts the last int(share x count) nets on metal4, so the share is set to
+    # take exactly the nets of on_metal4 there.
     set share 0.4
     if {[lsearch -glob $nets bottom_*] >= 0} {
-        set others {vss v1n ya yb v1p v2n v2p}
+        set lower_last {vss v1n ya yb v1p}
+        set on_metal4 {v2n v2p}
         set rest {}
         foreach net $nets {
-            if {![string match bottom_* $net] && $net ni $others} {lappend rest $net}
+            if {![string match bottom_* $net] && $net ni [concat $lower_last $on_metal4]} {lappend rest $net}
         }
-        set order [concat [lsearch -all -inline -glob $nets bottom_*] $rest $others]
+        set order [concat [lsearch -all -inline -glob $nets bottom_*] $rest $lower_last $on_metal4]
         if {[lsort $order] ne [lsort $nets]} {error "integ1: the trim channel holds $nets"}
         set nets $order
-        set share [expr {2.0 / [llength $nets] + 0.001}]
+        set share [expr {([llength $on_metal4] + 0.5) / [llength $nets]}]
     }
     lassign [channel_tracks $nets $base $share] tracks height
     set y [expr {$base + $height + 0.6}]

@@ -33,7 +33,7 @@ def ratios(root=ROOT):
     """a, c, e and i of the filter at code 16."""
     one = (root / "ip" / "integ1.spice").read_text()
     two = (root / "ip" / "integ2.spice").read_text()
-    trim = TRIM_CLEAR_UNITS_AT_16 * (2 + MIM_DW_UM) ** 2
+    trim = TRIM_CLEAR_UNITS_AT_16 * mim_area((root / "ip" / "trim_array.spice").read_text(), "xcap0")
     d = mim_area(one, "xd") + trim
     b = mim_area(two, "xb") + trim
     return {

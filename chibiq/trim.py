@@ -10,9 +10,10 @@ F0_TARGET_HZ = 2.5e6
 # f0 moves -1.32% for +1% on both D and B at fs/4
 F0_SENSITIVITY = 1.32
 
-# one 2 um x 2 um unit against D = B at code 16, both at tt
-UNIT_FF = 9.245
-D_CENTRE_FF = 5708.0
+# one 1.91 um x 1.91 um unit against D = B at code 16, both at tt
+# (signoff sim signoff/chibiq.toml trimcap --corner tt: lsb_ff 8.4872, code 16 127.31 fF)
+UNIT_FF = 8.487
+D_CENTRE_FF = 5696.6
 LSB_FRACTION = UNIT_FF / D_CENTRE_FF
 
 

@@ -203,6 +203,8 @@ gives the failing case, its severity, the fix taken and the test or run that cov
        plates to both summing nodes (``doc/trim_weights.py``); bit 2 was 2.5% heavy and bit 1 2.4% light,
        because the summing-node tracks ran over the bottom plates' tracks. The trim channel now routes
        the summing nodes apart from them (bit weights within 0.7% of binary), and the largest step fell
-       from 0.2465% to 0.2345% in the whole run of 834c04e. Q is not centred.
-     - Rows ``q_centred`` (18 to 22), ``trim_step_tight`` (0.22%) and ``f0_held`` (0.3%), each listed
-       in ``signoff/pending``; ``tests/test_trim_weights.py``.
+       from 0.2465% to 0.2345% in the whole run of 834c04e. The trim unit is now 1.91 um instead of
+       2 um, which brings the largest step to 0.2160% with a range of -3.10% to +3.12% (trim range
+       bench at tt). Q is not centred.
+     - Rows ``q_centred`` (18 to 22), ``trim_step_tight`` (0.22%) and ``f0_held`` (0.3%);
+       ``q_centred`` and ``f0_held`` listed in ``signoff/pending``; ``tests/test_trim_weights.py``.

@@ -43,19 +43,19 @@ xqy q y p1k p1kb vdd vss tgate_l
 * clear: summing node to vcmi
 xclry y vcmi clr clrb vdd vss tgate_m
 
-* integrating capacitor D: 105 units plus 15 trim LSBs at code 16 (5708 fF)
+* integrating capacitor D: 105 units plus 15 trim LSBs at code 16 (5697 fF)
 xd y out sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=105 mult=105
 xtrim y out vcm t0 t1 t2 t3 t4 vdd vss trim_array
 
-* C samples V2 in p2 (bottom plate opened early), transfers in p1; c = 1.450
+* C samples V2 in p2 (bottom plate opened early), transfers in p1; c = 1.453
 xc cr cl sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=156 mult=156
 xcs cl vc p2 p2b vdd vss tgate_l
 xcv cr vcmi p2e p2eb vdd vss tgate_xl
 xct cl vcm p1 p1b vdd vss tgate_xl $ 40 ohm, a 150 ohm gate at mid-supply settles too slowly at ss, 1.62 V, -40 C
 xcy cr y p1 p1b vdd vss tgate_xl
 
-* E is unswitched from V2; e = 0.0590, so Q = pi / (2 a e) = 20.1 on paper.
-* Six array units and two trim-size units: the two take the array's one free slot
+* E is unswitched from V2; e = 0.0591, so Q = pi / (2 a e) = 20.0 on paper.
+* Six array units and two 2 um units: the two take the array's one free slot
 * of each side, and lower Q from 23.83 to 22.28 at ss_cold on the extracted slice.
 xe y ve sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=6 mult=6
 xef y ve sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2

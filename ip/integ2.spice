@@ -44,12 +44,12 @@ xqy q y p2k p2kb vdd vss tgate_l
 * clear: summing node to vcmi
 xclry y vcmi clr clrb vdd vss tgate_m
 
-* integrating capacitor B: 105 units plus 15 trim LSBs at code 16 (5708 fF)
+* integrating capacitor B: 105 units plus 15 trim LSBs at code 16 (5697 fF)
 xb y out sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=105 mult=105
 xtrim y out vcm t0 t1 t2 t3 t4 vdd vss trim_array
 
-* A samples V1 in p1 (bottom plate opened early), transfers in p2; a = 1.3258,
-* with a (c + e) = 2.0004 for poles at fs/4: 142 array units and four trim-size units
+* A samples V1 in p1 (bottom plate opened early), transfers in p2; a = 1.3287,
+* with a (c + e) = 2.0084 at code 16 (2.0 puts the poles at fs/4): 142 array units and four 2 um units
 xa ar al sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=142 mult=142
 xaf ar al sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 mult=4
 xas al va p1 p1b vdd vss tgate_l
@@ -57,7 +57,7 @@ xav ar vcmi p1e p1eb vdd vss tgate_xl
 xat al vcm p2 p2b vdd vss tgate_xl $ 40 ohm, a 150 ohm gate at mid-supply settles too slowly at ss, 1.62 V, -40 C
 xay ar y p2 p2b vdd vss tgate_xl
 
-* I samples the input in p1, transfers in p2; i = e = 0.0590 for unity gain at f0
+* I samples the input in p1, transfers in p2; i = e = 0.0591 for unity gain at f0
 xi ir il sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=6 mult=6
 xif ir il sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2
 xis il vi p1 p1b vdd vss tgate_m

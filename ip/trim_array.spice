@@ -27,12 +27,14 @@ xvcm_p bottom clear vcm vdd sky130_fd_pr__pfet_01v8_lvt w={w} l=0.35 nf=1 ad={w*
 
 .subckt trim_array top drv vcm t0 t1 t2 t3 t4 vdd vss
 
-* Place the binary-weighted capacitors, 2 um x 2 um units
-xcap0 top bottom0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1
-xcap1 top bottom1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2
-xcap2 top bottom2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 mult=4
-xcap3 top bottom3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
-xcap4 top bottom4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 mult=16
+* Place the binary-weighted capacitors, 1.91 um x 1.91 um units: 8.2% below a
+* 2 um unit, so that the largest step of the drawn slice (0.2345% at 2 um) falls
+* within 0.22% while the range keeps about 0.1% over -3% to +3%
+xcap0 top bottom0 sky130_fd_pr__cap_mim_m3_1 w=1.91 l=1.91 m=1 mult=1
+xcap1 top bottom1 sky130_fd_pr__cap_mim_m3_1 w=1.91 l=1.91 m=2 mult=2
+xcap2 top bottom2 sky130_fd_pr__cap_mim_m3_1 w=1.91 l=1.91 m=4 mult=4
+xcap3 top bottom3 sky130_fd_pr__cap_mim_m3_1 w=1.91 l=1.91 m=8 mult=8
+xcap4 top bottom4 sky130_fd_pr__cap_mim_m3_1 w=1.91 l=1.91 m=16 mult=16
 
 * Switch the bottom plates, 0.42 um of switch width per unit
 xbit0 bottom0 drv vcm t0 vdd vss trim_array_bit w=0.42

@@ -46,13 +46,14 @@ set resistor {
     vcp    {0.69 13 4}
 }
 
-# MIM units of each side, and of each CMFB capacitor. E also takes two trim-size
+# MIM units of each side, and of each CMFB capacitor. E also takes two 2 um
 # units (Ef), which fill the one free slot of each side beside the trim bits.
 set units {D 105 C 156 E 6 Ch 22}
 set fine_units {Ef 2}
 set cmfb_units {sense 3 switched 9}
 set unit_side 5
-set trim_side 2
+set fine_side 2
+set trim_side 1.91
 
 # Layout pitches (um)
 set max_fingers 24
@@ -458,7 +459,8 @@ trim_switches b v1p vcm
 # Capacitor units
 foreach direction {down up} {
     capacitor_unit unit5$direction $unit_side $direction
-    capacitor_unit unit2$direction $trim_side $direction
+    capacitor_unit unit2$direction $fine_side $direction
+    capacitor_unit unitt$direction $trim_side $direction
 }
 
 # Rows of devices, packed left to right into rows of even width; the input
@@ -519,7 +521,7 @@ proc plates {kind side} {
         E {return [list y$side $ve unit5]}
         Ef {return [list y$side $ve unit2]}
         Ch {return [list x$side q$side unit5]}
-        T* {return [list y$side bottom_$side[string index $kind 1] unit2]}
+        T* {return [list y$side bottom_$side[string index $kind 1] unitt]}
         dummy {return {vss vss unit5}}
     }
 }

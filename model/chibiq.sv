@@ -20,9 +20,9 @@ module chibiq_model (
   real swing_k4 = 0.0719;
 
   // capacitors per side, D and B at code 16
-  real d_ff     = 5708.4;
-  real b_ff     = 5708.4;
-  real lsb_ff   = 9.245;
+  real d_ff     = 5696.6;
+  real b_ff     = 5696.6;
+  real lsb_ff   = 8.487;
   real a_ff     = 7569.4;
   real c_ff     = 8275.0;
   real e_ff     = 336.8;

@@ -24,7 +24,8 @@ def test_trim_lands_on_best_code(error_pct):
     measure = plant(trim.F0_TARGET_HZ * (1 + error_pct / 100))
     code, measured = trim.trim(measure, log=lambda _: None)
     assert code == best_code(measure)
-    assert abs(trim.error_pct(measure(code))) <= STEP * 100 / 2 + 1e-9
+    # the plant's steps are fractions of its f0 at code 16, not of the target
+    assert abs(trim.error_pct(measure(code))) <= STEP * 100 / 2 * (1 + error_pct / 100) + 1e-9
     assert len(measured) <= 3
 
 

@@ -129,7 +129,7 @@ process loses up to 2 s, so the table sums to 24,807 s against the run's 25,092 
 | others under 1 s | 29 | 1 | |
 | all | 286 | 24807 | 100% |
 
-Q is met at every corner since E and I were raised by two trim-size units (design failure notes). The
+Q is met at every corner since E and I were raised by two 2 um units (design failure notes). The
 trimmed f0 misses at ss_cold, 1.62 V, 85 C and td_drift at tt, 1.62 V, -40 C, each after three recorded
 attempts; at ss_cold it now misses at two points (-0.62% at 1.98 V, -40 C and +0.59% at 1.62 V, 85 C),
 the same 1.21% spread as before, 0.16% lower, as the re-routed trim channel added to D and the trim
@@ -162,7 +162,7 @@ follows:
 | ss_cold | +0.563% | 20.69 | +0.680% | 22.22 |
 | ff_hot | -0.127% | 19.34 | -0.159% | 17.89 |
 
-These single runs were made on the tree of commit 0f74669, with E and I raised by two trim-size units,
+These single runs were made on the tree of commit 0f74669, with E and I raised by two 2 um units,
 before the trim channel was re-routed; the extracted figures of the whole run of 834c04e are in the
 results table.
 With six units of E the extracted slice gave Q 24.92 at ss_cold, over the limit of 23 (design failure
@@ -217,7 +217,7 @@ The benches drive CLK through 50 ohm with 1 ns edges, INP and INN through 1 kohm
 | `ip/vcmi_ref.spice` | VCMI for the summing nodes: a replica input device on a replica tail with a resistive margin, and a PMOS follower |
 | `ip/clkgen.spice` | non-overlapping p1 and p2, early phases, correction windows after Td = 13/20 of the other phase, measured by a ramp every period |
 | `ip/tgate.spice` | transmission gates of about 40, 150, 600 and 2500 ohm |
-| `ip/trim_array.spice` | 5-bit binary array of 2 um x 2 um cap_mim_m3_1 units |
+| `ip/trim_array.spice` | 5-bit binary array of 1.91 um x 1.91 um cap_mim_m3_1 units |
 | `ip/integ1.spice`, `ip/integ2.spice` | one integrator slice each: OTA, CMFB, switches, hold load, D or B with two trim arrays, Ch, input capacitors |
 | `ip/chibiq.spice` | the filter with the ports above |
 | `layout/integ1.tcl` | the int1 slice drawn in Magic from the kit's generators |
@@ -237,15 +237,15 @@ of the other phase, between 31.9 and 33.1 ns at every corner, supply and tempera
 five clock periods.
 
 The capacitors are built from one 5 um x 5 um MIM unit (53 fF at tt), so the ratios do not move with
-the MIM corner. The trim LSB is one 2 um x 2 um unit, whose ratio to D moves by about 5% between the
-MIM corners because of its larger edge share.
+the MIM corner. The trim LSB is one 1.91 um x 1.91 um unit (8.49 fF at tt), whose ratio to D moves by about 5%
+between the MIM corners because of its larger edge share. A and E, I take 2 um x 2 um units.
 
 | Capacitor | Units | Value at tt | Ratio |
 |---|---|---|---|
-| D, B | 105 + 15 trim LSBs at code 16 | 5.71 pF | |
-| A | 142 + 4 trim-size units | 7.57 pF | a = 1.326 |
-| C | 156 | 8.28 pF | c = 1.450 |
-| E, I | 6 + 2 trim-size units | 0.337 pF | e = i = 0.0590 |
+| D, B | 105 + 15 trim LSBs at code 16 | 5.70 pF | |
+| A | 142 + 4 units of 2 um | 7.57 pF | a = 1.329 |
+| C | 156 | 8.28 pF | c = 1.453 |
+| E, I | 6 + 2 units of 2 um | 0.337 pF | e = i = 0.0591 |
 | Ch | 22 | 1.17 pF | Ch/D = 0.20 |
 
 These ratios place the poles at fs/4 (a (c + e) = 2.0004) with Q = 19.3 before the OTA and switch
@@ -263,7 +263,7 @@ The ringing bench steps the input 30 ns after CLR falls and fits 14 samples. A r
 unparsable file are errors.
 
 `chibiq/trim.py` runs the production trim at 27 C and 1.8 V. It measures f0 at code 16, takes the
-common integrator gain error m = delta f0 / 1.32, moves the code by m over the LSB (0.162% of D), then
+common integrator gain error m = delta f0 / 1.32, moves the code by m over the LSB (0.149% of D), then
 measures the neighbouring code on the side of the remaining error and keeps the better of the two.
 
 ## Repository

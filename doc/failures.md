@@ -604,6 +604,21 @@ the summing nodes beside their own outputs, D grew: the untrimmed f0 moved from 
 tt, from +0.684% to +0.528% at ss_cold and from -0.158% to -0.365% at ff_hot, and Q from 17.98, 22.20
 and 17.89 to 18.05, 22.25 and 17.94.
 
+A least-squares fit of ln f0 over the 32 codes of that run (one weight a bit and a term in the square
+of the code, 0.0037% rms left) gives bits 1 to 4 within 0.15% of binary among themselves and bit 0 3.6%
+light against them, so every step at which bit 0 clears and bit 1 sets is about 0.008% larger than the
+mean; the extraction's couplings from each bottom plate to the summing nodes do not show it, and the
+schematic array (`signoff sim signoff/chibiq.toml trimcap --corner tt`) is binary within 0.0005%. Its
+cause was not found. The same fit with bit 0 made binary still gives a largest step of 0.2332%, as the
+rest is the fit's scatter on single codes and the growth with the code, so the second attempt is a
+smaller unit: the trim bits are now 1.91 um x 1.91 um MIM units (8.487 fF at tt, 8.2% below the 2 um
+unit; E's two fine units stay at 2 um). The fit predicted a largest step of 0.2163% and a range of about
+-3.08% to +3.12%. `signoff sim signoff/chibiq.toml trimrange --corner tt` on the redrawn slice gives a
+largest step of 0.2160% at 25 to 26 (mean 0.1999%) and a range of -3.098% to +3.115%, so trim_step_tight
+is met with 0.004% to spare and the locked range with 0.1%. D and B at code 16 shrink by 11.4 fF (0.2%),
+which moves the untrimmed f0 at tt from -0.317% to -0.053% (`signoff sim ... ringing --corner tt`, Q
+18.02) and leaves model_f0 at +0.2996% (`signoff sim ... model --corner tt`).
+
 ## Summing-node step at the held points
 
 `signoff sim signoff/chibiq.toml release --corner ss_cold --at vdd=1.62,1.98 --at temp=-40,85` on the

@@ -205,6 +205,8 @@ gives the failing case, its severity, the fix taken and the test or run that cov
        the summing nodes apart from them (bit weights within 0.7% of binary), and the largest step fell
        from 0.2465% to 0.2345% in the whole run of 834c04e. The trim unit is now 1.91 um instead of
        2 um, which brings the largest step to 0.2160% with a range of -3.10% to +3.12% (trim range
-       bench at tt). Q is not centred.
+       bench at tt). Q is not centred: the spread is the drawn slice's (1.7 on the schematic, 4.3
+       drawn) and the gate drive's at ss, -40 C, 1.62 V; array channels ordered by side meet 18 to 22
+       but move the transistor f0 from the model's, past model_f0's 0.3% (design failure notes).
      - Rows ``q_centred`` (18 to 22), ``trim_step_tight`` (0.22%) and ``f0_held`` (0.3%);
        ``q_centred`` and ``f0_held`` listed in ``signoff/pending``; ``tests/test_trim_weights.py``.

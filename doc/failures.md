@@ -634,3 +634,59 @@ but lowered Q at every corner by 0.27 to 0.38, and an ideal VCMI lowers Q the sa
 the section before, so a stiffer VCMI trades Q for the step; it is not taken. A pull-up that acts only
 while VCMI stands below the reference's node needs a device whose gate sits a threshold above VCMI,
 about 1.6 V at ss, 85 C, 1.62 V; it was not built.
+
+## Q spread of the drawn slice
+
+q_centred (18 to 22) is missed at ss_cold (22.24) and ff_hot (17.93), with tt at 18.02, on the tree of
+db699ef (`signoff sim signoff/chibiq.toml ringing` at each corner). The Q that the trim bench's held
+runs of the whole run of 834c04e give at their codes (each record fitted again with `chibiq.fit`) is 17.4
+to 18.9 at every held point but one, ss, -40 C, 1.62 V, where it is 22.30: 18.51 at 1.98 V and 18.88 at
+85 C, 1.62 V. So the spread is one point, the one with the least gate drive.
+
+Scratch copies of the ringing deck, code 16, each run once with ngspice, located it. The first four
+ran without the sign-off's ngspice init (which writes the record with 10 digits), so they read Q up to
+0.35 above the bench and are compared only with each other:
+
+| At ss, -40 C, 1.62 V, extracted int1 | f0 (MHz) | Q |
+|---|---|---|
+| as drawn | 2.5181 | 21.89 |
+| whole circuit at 1.98 V | 2.4965 | 18.52 |
+| clock generator alone on a 1.98 V supply | 2.5019 | 19.03 |
+| int2's switches twice as wide | 2.5225 | 21.79 |
+
+The clock generator's phases at 1.98 V lie within 0.6 ns of those at 1.62 V, so the gate drive of the
+switches, not the timing, holds Q up at ss_cold, as it moves the held f0 (above). In the same runs int2's
+sampling plate of A still moves by 6.9 mV over the last 5 ns of p1 (0.55 mV with the 1.98 V clock), and
+int1's Ch plate by 2.2 mV over the last 5 ns of p2 (0.68 mV).
+
+The rest ran with the sign-off's init (the bench's figures):
+
+| Deck | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| extracted int1, as drawn (the bench) | 22.24 | 18.02 | 17.93 |
+| schematic int1 | 20.64 | 18.95 | 19.32 |
+| extracted int1, both slices' Y-X gates twice as wide | 21.12 | 17.04 | 17.40 |
+| extracted int1 without its ya-yb capacitors (300 fF) | 22.25 | 18.04 | not run |
+| extracted int1 without the capacitors between the two sides' C plates (1014 fF) | 21.50 | 18.41 | 18.35 |
+
+The drawing triples the spread (1.7 on the schematic, 4.3 drawn). Its array channels stacked their
+tracks by name (cla clb cra crb v1n v1p on metal2), so each side's C sampling plate lay beside the other
+side's transfer plate (308 fF each way) and the transfer plates beside each other (352 fF); without those
+capacitors Q meets 18 to 22 at all three corners but f0 rises by 1.1% to 1.3%.
+
+Three layouts were then drawn and extracted (`make layout`, `signoff run signoff/integ1.toml` passes on
+each) with every array channel but the trim channel ordered by side, each side's nets together, the nets
+of neither side between them, and metal4 taken at the same places from both ends of the order:
+
+| Layout | ss_cold | tt | ff_hot | f0 at tt |
+|---|---|---|---|---|
+| summing-node nets, then driven nets (ya beside v1n, 481 fF) | 22.27 | 18.95 | 19.02 | -2.25% |
+| driven nets, then summing-node nets | 22.24 | 18.85 | 18.91 | -0.25% |
+| the same, with E's and I's two fine units 2.35 um instead of 2 um | 21.75 | 18.51 | 18.57 | -0.20% |
+
+The last meets q_centred at every corner. It was not kept: it moves the transistor f0 at tt by -0.15%
+from the drawn slice of db699ef and the model's not at all, and the model bench at tt (`signoff sim
+signoff/chibiq.toml model --corner tt`) reads model_f0 +0.4998% against its locked 0.3% (model 2.5074 MHz,
+transistors 2.4950 MHz). The model takes its capacitors from the schematic, and the 0.30% that it stood
+at before already came from what it leaves out (the Y-X gate's jump, above). So centring Q by the drawing
+needs the model to follow the drawn slice's parasitics first. The change is kept outside the tree.

@@ -70,7 +70,7 @@ The filter (`signoff/chibiq.toml`), from the clean-clone run of .ci/run on commi
 | ycm_step_held (own) | at most 10 mV | 0.9714 to 9.8865 | 1.8075 to 16.28 | 1.3542 to 7.3144 | schematic, integ1 extracted | open, missed |
 | f0_held (own) | -0.3 to 0.3 % | -0.3252 to +0.2889 | -0.6218 to +0.5891 | -0.0676 to +0.1242 | schematic, integ1 extracted | open, missed |
 | settle_drift (own) | -0.15 to 0.15 % | -0.0067 to +0.2138 | -0.2026 to +0.2562 | -0.0102 to +0.0179 | schematic, integ1 extracted | open, missed |
-| trim_step_tight (own) | at most 0.22 % | 0.2345 |  |  | schematic, integ1 extracted | open, missed |
+| trim_step_tight (own) | at most 0.22 % | 0.2345 |  |  | schematic, integ1 extracted | missed |
 | ota_a0 (own) | at least 50 dB | 61.053 | 62.719 | 57.935 | schematic | met |
 | powerup_f0 (own) | -3 to 3 % | -0.5134 | +0.3028 | -0.6404 | schematic, integ1 extracted | met |
 | powerup_code (own) | 0 to 0 | 0 | 0 | 0 | schematic, integ1 extracted | met |

@@ -133,7 +133,7 @@ From the clean-clone run of .ci/run on commit 834c04e, 2026-12-25, configuration
 | ycm_step_held | ycm_step at the held points of f0_trimmed | at most 10 mV | 16.28 mV | ss_cold, 1.98 V, 85 C | 0.9714 to 16.28 | schematic, integ1 extracted | open, missed |
 | f0_held | f0_trimmed within 0.3%, at the same points | -0.3 to 0.3 % | -0.6218 % | ss_cold, 1.98 V, -40 C | -0.6218 to +0.5891 | schematic, integ1 extracted | open, missed |
 | settle_drift | Int2's OTA input at the end of the correct window per output step, held point less the trim point | -0.15 to 0.15 % | +0.2562 % | ss_cold, 1.62 V, 85 C | -0.2026 to +0.2562 | schematic, integ1 extracted | open, missed |
-| trim_step_tight | Largest f0 step between adjacent codes, against a binary step of 0.197% at code 16 | at most 0.22 % | 0.2345 % | tt |  | schematic, integ1 extracted | open, missed |
+| trim_step_tight | Largest f0 step between adjacent codes, against a binary step of 0.197% at code 16 | at most 0.22 % | 0.2345 % | tt |  | schematic, integ1 extracted | missed |
 | ota_a0 | OTA DC gain with its CMFB, inputs at VCMI and outputs at VCM | at least 50 dB | 57.935 dB | ff_hot | 57.935 to 62.719 | schematic | met |
 | powerup_f0 | Ringing f0 error from 2.5 MHz after a supply ramp, reset and clear by the routed logic, code 15 from TRIM_IN | -3 to 3 % | -0.6404 % | ff_hot | -0.6404 to +0.3028 | schematic, integ1 extracted | met |
 | powerup_code | Code at the filter's TRIM pins during the ringing less the code on TRIM_IN | 0 to 0 | 0 | ff_hot |  | schematic, integ1 extracted | met |

@@ -1,8 +1,8 @@
 Bias operating point and output compliance
 
 vdd vdd 0 {vdd}
-xbias ib1 ib2 ib3 vcmi vdd 0 bias_cgm
-xvcmi vcmi ib3 ib1 vdd 0 vcmi_ref
+xbias ib1 ib2 ib3 vcmi 0 vdd 0 bias_cgm
+xvcmi vcmi ib3 ib1 0 vdd 0 vcmi_ref
 
 * OTA bias diode on ib1
 vsense1 ib1 diode1 0

@@ -12,7 +12,7 @@ iref vdd ibias dc 20u
 * summing-node level from its own reference
 istack vdd stack dc 30u
 ifollow vdd vcmi dc 60u
-xvcmi vcmi stack ibias vdd 0 vcmi_ref
+xvcmi vcmi stack ibias 0 vdd 0 vcmi_ref
 
 * drive the inputs differentially around VCMI from one source
 vid vid 0 dc 0 ac 1

@@ -27,8 +27,8 @@ rv2p v2psrc v2p 100
 rv2n v2nsrc v2n 100
 
 * bias, summing-node reference and clocks as in the filter
-xbias ib1 ib2 ib3 vcmi vdd 0 bias_cgm
-xvcmi vcmi ib3 ib1 vdd 0 vcmi_ref
+xbias ib1 ib2 ib3 vcmi 0 vdd 0 bias_cgm
+xvcmi vcmi ib3 ib1 0 vdd 0 vcmi_ref
 xclk clk p1 p1b p2 p2b p1e p1eb p2e p2eb p1k p1kb p2k p2kb p1c p1cb p2c p2cb vdd 0 clkgen
 vib2 ib2 ib2load 0
 xib2 ib2load ib2load 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

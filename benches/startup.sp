@@ -3,8 +3,8 @@ Bias start-up from a supply ramp
 * supply ramp, 10 us
 .param tramp=10u
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
-xbias ib1 ib2 ib3 vcmi vdd 0 bias_cgm
-xvcmi vcmi ib3 ib1 vdd 0 vcmi_ref
+xbias ib1 ib2 ib3 vcmi 0 vdd 0 bias_cgm
+xvcmi vcmi ib3 ib1 0 vdd 0 vcmi_ref
 
 * OTA bias diodes, gate near 0.64 V at tt
 vsense1 ib1 diode1 0

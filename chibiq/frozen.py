@@ -38,8 +38,8 @@ vt0 t0 0 0
 PHASE_SOURCES
 
 * filter without its clock generator
-xbias ib1 ib2 ib3 vcmi vdd 0 bias_cgm
-xvcmi vcmi ib3 ib1 vdd 0 vcmi_ref
+xbias ib1 ib2 ib3 vcmi 0 vdd 0 bias_cgm
+xvcmi vcmi ib3 ib1 0 vdd 0 vcmi_ref
 xint1 xa1 xb1 ya1 yb1 xoa1 xob1 cm1 cmo1 outp outn v1p v1n vcm vcmi ib1 clr t0 t1 t2 t3 t4
 + p1 p1b p2 p2b p2e p2eb p1k p1kb p1c p1cb vdd 0 integ1_open
 xint2 xa2 xb2 ya2 yb2 xoa2 xob2 cm2 cmo2 v1p v1n inp inn outp outn vcm vcmi ib2 clr t0 t1 t2 t3 t4

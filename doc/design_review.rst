@@ -191,11 +191,13 @@ gives the failing case, its severity, the fix taken and the test or run that cov
      - ycm_step and tail_margin were judged at three corners only; ycm_step is 13.6 mV at ss, 85 C,
        1.62 V.
      - moderate
-     - Both rows also run at the 12 held points. VCMI's recovery is not mended: the reference dips to
-       0.57 V at the start of the clear and climbs back on its 60 uA pull-up into about 60 pF of
-       summing-node capacitance, and the known mend lowers Q at every corner (design failure notes).
-     - Rows ``tail_margin_held`` and ``ycm_step_held`` (release bench at the 12 held points);
-       ``ycm_step_held`` and ``crossing_ycm_step`` listed in ``signoff/pending``.
+     - Both rows also run at the 12 held points. VCMI's recovery is mended: while CLR is high,
+       ``bias_cgm`` adds 180 uA of pull-up and ``vcmi_ref`` 18 more follower fingers at the same
+       current density, both cut off by their gates out of CLR, so VCMI recovers four times as fast to
+       the same level and its impedance in the filter's periods is unchanged. Release runs at the 12 held
+       points give 0.57 to 6.69 mV, and 2.69 mV at ff with res and cap high (design failure notes).
+     - Rows ``tail_margin_held`` and ``ycm_step_held`` (release bench at the 12 held points); the
+       release bench of ``benches/crossings.toml`` for the crossing corners (``make crossings``).
    * - G4
      - Q, the trim step and the trimmed f0 at tt stand within 5% of their limits.
      - moderate

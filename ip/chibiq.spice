@@ -4,8 +4,8 @@
 
 * bias, summing-node reference and clocks
 * The reference's tail replica takes its gate from int1's bias input, the voltage on every tail gate.
-xbias ib1 ib2 ib3 vcmi vdd vss bias_cgm
-xvcmi vcmi ib3 ib1 vdd vss vcmi_ref
+xbias ib1 ib2 ib3 vcmi clr vdd vss bias_cgm
+xvcmi vcmi ib3 ib1 clr vdd vss vcmi_ref
 xclk clk p1 p1b p2 p2b p1e p1eb p2e p2eb p1k p1kb p2k p2kb p1c p1cb p2c p2cb vdd vss clkgen
 
 * integrator 1 (V1) and integrator 2 (V2, the output)

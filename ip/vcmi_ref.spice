@@ -1,6 +1,6 @@
 * Summing-node reference VCMI
 
-.subckt vcmi_ref vcmi ibias vbt vdd vss
+.subckt vcmi_ref vcmi ibias vbt clr vdd vss
 
 * replica input device on the replica tail
 * Of the 30 uA into ibias, xshift takes 10 uA and xpair 20 uA. xtail takes about 10 uA at the
@@ -20,5 +20,15 @@ xshiftsink gate vbt vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.
 * sinks any amount of it, where the stack alone would move VCMI by 12 mV for each mV.
 xfollow vss gate vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=6 mult=6 $ 60 uA, about 1 kohm
 xdecap vcmi vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=60 mult=60 $ 3.2 pF
+
+* recovery during CLR
+* While CLR ties the summing nodes to VCMI, the held outputs pull about 60 pF of them down, and the
+* 60 uA pull-up alone recovers at 1 mV/ns. In CLR bias_cgm adds 180 uA of pull-up and 18 more
+* follower fingers join at the same 10 uA a finger, so VCMI climbs four times as fast to the same
+* level. Out of CLR their gates are cut from gate and held at VDD, so VCMI's impedance in the
+* filter's periods is the follower's alone.
+xfollowx vss gatex vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=18 mult=18 $ 180 uA, xfollow's density
+xgatesw gatex clr gate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes gate, 0.05 V to 0.4 V; small to keep its charge off gate
+xgateoff gatex clr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the fingers off within about a nanosecond
 
 .ends vcmi_ref

@@ -74,7 +74,9 @@ settle within 2 us of the end of the supply ramp (row `bias_startup`), and Td wi
 first clock edge (row `td_lock`). The testbenches hold CLR for the first 0.5 us from the operating point. While CLR is
 high, each summing node is tied to VCMI and each OTA's two outputs are shorted together, so every
 capacitor already holds the charge of the running filter when CLR falls. Change the trim code only
-while CLR is high.
+while CLR is high. While CLR is high, the VCMI reference also takes 180 uA more from the supply (about
+0.33 mW at 1.8 V), which pulls VCMI back to its level four times as fast after the outputs' charge has
+moved it; the current stops when CLR falls.
 
 ## Performance
 

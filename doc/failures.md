@@ -411,6 +411,9 @@ at tt, ss_cold and ff_hot, leaving 0.51 of margin at ff_hot, and raised the powe
 change came after the whole run had started, so it is not taken, and the crossing stays listed. The kick
 starts in int1's CMFB, which is drawn, and was not traced further.
 
+A pull-up and follower fingers that join only while CLR is high now mend it: 2.69 mV at this crossing
+(section Summing-node step at the held points).
+
 ## CPU of the sign-off
 
 The whole run of ac2f56a spent 679 CPU minutes in the filter's sign-off against the goal of 200. Single
@@ -634,6 +637,25 @@ but lowered Q at every corner by 0.27 to 0.38, and an ideal VCMI lowers Q the sa
 the section before, so a stiffer VCMI trades Q for the step; it is not taken. A pull-up that acts only
 while VCMI stands below the reference's node needs a device whose gate sits a threshold above VCMI,
 about 1.6 V at ss, 85 C, 1.62 V; it was not built.
+
+The mend now taken acts only while CLR is high. `bias_cgm` adds a mirror of 180 uA into VCMI and
+`vcmi_ref` 18 more follower fingers at the same 10 uA a finger, so VCMI climbs four times as fast to the
+same level; out of CLR both have their gates held at VDD, so VCMI's impedance in the filter's periods is
+the follower's alone. The first cut switched the mirror's drain off at the release instead, and raised
+ycm_step to 9.1 to 15.0 mV at the held points (`signoff sim signoff/chibiq.toml release --corner
+tt,ss_cold,ff_hot --at vdd=1.62,1.98 --at temp=-40,85`). Scratch copies of the point tt, -40 C, 1.98 V
+with VCMI, the follower's gate and the summing nodes saved showed VCMI 0.965 V at the release, then
+0.914 V 50 ns later, with the follower's gate falling 40 mV with it: the 900 fF of the switched mirror's
+gates kicked pgate and pcas, so every bias current moved. With its current steered to ground in place of
+switched off (a test only, as it burns 180 uA) the step read 1.55 mV. The mirror's gates are therefore
+cut from pgate and pcas by small transmission gates and pulled to VDD out of CLR. The same release runs
+then give 0.57 to 6.69 mV at the 12 held points (6.69 mV at ss, -40 C, 1.62 V; 1.82 and 2.81 mV at ss,
+85 C, where 13.60 and 16.30 mV stood before) and 3.35, 6.69 and 3.87 mV at tt, ss_cold and ff_hot, with
+tail_margin at least 0.146 V. `signoff sim benches/crossings.toml release` gives 2.69 mV at ff with res
+and cap high (18.73 mV before) and 1.97 to 6.69 mV at the other crossings. The ringing bench at the three
+corners reads f0 -0.053%, +0.802% and -0.097% and Q 18.003, 22.273 and 17.923 (tt, ss_cold, ff_hot),
+against f0 -0.053% and +0.796% at tt and ss_cold and Q 18.02, 22.24 and 17.93 on the tree of db699ef;
+the power at tt is 7.742 mW, as before.
 
 ## Q spread of the drawn slice
 

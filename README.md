@@ -67,7 +67,7 @@ The filter (`signoff/chibiq.toml`), from the clean-clone run of .ci/run on commi
 | tail_margin (own) | at least 0.1 V | 0.17646 | 0.15582 | 0.18427 | schematic, integ1 extracted | met |
 | ycm_step (own) | at most 10 mV | 3.0501 | 5.4802 | 4.7698 | schematic, integ1 extracted | met |
 | tail_margin_held (own) | at least 0.1 V | 0.15463 to 0.18008 | 0.15491 to 0.15752 | 0.14334 to 0.18427 | schematic, integ1 extracted | met |
-| ycm_step_held (own) | at most 10 mV | 0.9714 to 9.8865 | 1.8075 to 16.28 | 1.3542 to 7.3144 | schematic, integ1 extracted | open, missed |
+| ycm_step_held (own) | at most 10 mV | 0.9714 to 9.8865 | 1.8075 to 16.28 | 1.3542 to 7.3144 | schematic, integ1 extracted | missed |
 | f0_held (own) | -0.3 to 0.3 % | -0.3252 to +0.2889 | -0.6218 to +0.5891 | -0.0676 to +0.1242 | schematic, integ1 extracted | open, missed |
 | settle_drift (own) | -0.15 to 0.15 % | -0.0067 to +0.2138 | -0.2026 to +0.2562 | -0.0102 to +0.0179 | schematic, integ1 extracted | open, missed |
 | trim_step_tight (own) | at most 0.22 % | 0.2345 |  |  | schematic, integ1 extracted | missed |

@@ -132,7 +132,7 @@ From the clean-clone run of .ci/run on commit 834c04e, 2026-12-25, configuration
 | tail_margin | Input pair tail Vds less Vdsat, worse OTA, at the release of CLR and one period later | at least 0.1 V | 0.15582 V | ss_cold | 0.15582 to 0.18427 | schematic, integ1 extracted | met |
 | ycm_step | Move of either slice's summing-node common mode in the first period after the release of CLR | at most 10 mV | 5.4802 mV | ss_cold | 3.0501 to 5.4802 | schematic, integ1 extracted | met |
 | tail_margin_held | tail_margin at the held points of f0_trimmed | at least 0.1 V | 0.14334 V | ff_hot, 1.98 V, -40 C | 0.14334 to 0.18427 | schematic, integ1 extracted | met |
-| ycm_step_held | ycm_step at the held points of f0_trimmed | at most 10 mV | 16.28 mV | ss_cold, 1.98 V, 85 C | 0.9714 to 16.28 | schematic, integ1 extracted | open, missed |
+| ycm_step_held | ycm_step at the held points of f0_trimmed | at most 10 mV | 16.28 mV | ss_cold, 1.98 V, 85 C | 0.9714 to 16.28 | schematic, integ1 extracted | missed |
 | f0_held | f0_trimmed within 0.3%, at the same points | -0.3 to 0.3 % | -0.6218 % | ss_cold, 1.98 V, -40 C | -0.6218 to +0.5891 | schematic, integ1 extracted | open, missed |
 | settle_drift | Int2's OTA input at the end of the correct window per output step, held point less the trim point | -0.15 to 0.15 % | +0.2562 % | ss_cold, 1.62 V, 85 C | -0.2026 to +0.2562 | schematic, integ1 extracted | open, missed |
 | trim_step_tight | Largest f0 step between adjacent codes, against a binary step of 0.197% at code 16 | at most 0.22 % | 0.2345 % | tt |  | schematic, integ1 extracted | missed |

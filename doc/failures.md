@@ -564,6 +564,46 @@ that the fit reads, at the held point less at the trim point of the same process
 --corner ss_cold --at vdd=1.8 --at temp=27` run gives 0.281% at the trim point (code 16), so the row's
 0.15% (about 0.3% of f0, from the 0.41% between the supply ends that moved f0 by 0.79%) is missed there.
 
+A fourth look, on the tree of 6b72f50, ran the ringing decks of ss, 85 C at code 16 as `signoff sim
+signoff/chibiq.toml ringing --corner ss_cold --at vdd=1.62,1.98 --at temp=85` wrote them: +1.085% (Q
+18.85) and +0.312% (Q 18.48) with the extracted int1, +0.728% (Q 19.22) and +0.110% (Q 19.24) with
+the schematic int1 (`--schematic`). Scratch copies of the extracted pair with int2's nodes saved show,
+through int2's integrate part, X decaying with a time constant of 7.7 ns at 1.62 V and 4.8 to 5.9 ns at
+1.98 V, and standing at 0.141 mV and 0.036 mV when p2c falls, 2.3% and 1.2% of the output then (6.2 and
+2.9 mV). Ch stores that unsettled X as if it were the OTA's static error, and the correct window then
+moves the output by 0.72 mV (11%) at 1.62 V and 0.17 mV (6%) at 1.98 V. The input pair's tail stays
+0.18 V above saturation and its gm at 10.8 mS (11.7 mS at 1.98 V) throughout, and int1's C follows V2
+within 0.17 mV at the end of the integrate part, so neither the pair nor the sampling of V2 is what is
+slow.
+
+Scratch variants of the schematic pair, each run once with ngspice, with the time constant of X fitted
+over 10 to 28 ns after p2 rises in eight periods:
+
+| Change | Time constant at 1.62 V | f0 at 1.62 V | f0 at 1.98 V | Q at 1.62 V / 1.98 V |
+|---|---|---|---|---|
+| none | 6.9 to 7.3 ns | +0.728% | +0.110% | 19.22 / 19.24 |
+| clock generator on its own 1.98 V supply | 5.5 to 6.1 ns | +0.176% | +0.111% | 21.01 / 19.23 |
+| bias and VCMI reference on a 1.98 V supply | 6.5 to 7.0 ns | +0.548% | +0.109% | 18.81 / 19.24 |
+| int2's OTA on a 1.98 V supply | 6.8 to 7.2 ns | +0.709% | +0.109% | 19.20 / 19.24 |
+| int1's C sampling gate (from V2) a 40 ohm gate | 6.3 to 6.8 ns | +0.378% | -0.087% | 21.35 / 21.00 |
+| int2's A sampling gate (from V1) a 40 ohm gate | 6.9 to 7.3 ns | +0.363% | -0.093% | 22.39 / 21.51 |
+| the same and int2's hold-load gate a 40 ohm gate | 6.9 to 7.3 ns | +0.351% | -0.103% | 22.52 / 21.47 |
+| int1's C sampling gate and its VCMI gate each doubled | 6.2 to 6.7 ns | +0.880% | +0.144% | 18.86 / 19.40 |
+| int2's A left-plate transfer gate doubled | 6.8 to 7.2 ns | +0.663% | +0.089% | 19.56 / 19.49 |
+| int2's A transfer gates on both plates doubled | 7.0 to 7.3 ns | +0.711% | +0.127% | 20.15 / 19.88 |
+| int2's Ch-to-VCMI gate a 40 ohm gate | 6.9 to 7.4 ns | +0.807% | +0.190% | 19.75 / 19.57 |
+| int2's Y-X gate doubled | 7.2 to 7.6 ns | +0.622% | +0.083% | 18.47 / 18.89 |
+
+The gate drive of the switches accounts for nearly all of the spread between the supply ends on the
+schematic (0.07% left with the clock generator at 1.98 V), and the OTA's supply for none of it. The
+sampling gates that tie C and A to the outputs at mid-supply (VCM is half the supply) are the largest
+single share: either one as a 40 ohm gate takes the spread from 0.62% to 0.46%. Each of them also lifts
+Q by 2 to 3, at both supply ends, because the sampling gates' resistance damps the loop; at ss_cold the
+extracted slice already stands at Q 22.27 against the limit of 23. A mend along this line therefore
+needs Q brought back down by E at the same time, a change of int1's drawing, and it was not made in this
+attempt. Scratch copies that added devices to int1's side in the deck itself, where the sign-off's own
+subcircuit of the same name comes first, changed nothing, and are not in the table.
+
 ## Trim steps of the drawn slice
 
 The largest steps of the trim range come from the drawn int1. `python3 doc/trim_weights.py

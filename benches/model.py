@@ -12,6 +12,7 @@ from chibiq.sim import RINGING_SAMPLES, RINGING_START_S, ROOT, SimError, deck_te
 from chibiq.trim import CODE_CENTRE, F0_TARGET_HZ  # noqa: E402
 
 OTA_DECK = ROOT / "benches" / "model_ota.sp"
+SLICE_DECK = ROOT / "benches" / "slice_gain.sp"
 
 # next stage's sampling capacitor on each output, as in the filter benches
 LOAD_FF = 500.0
@@ -40,7 +41,7 @@ def log(line):
 
 
 def block_parameters(header, netlist, folder):
-    """Model parameters from the OTA and capacitor runs at this corner."""
+    """Model parameters from the OTA, capacitor and int1 slice runs at this corner."""
     log("model: OTA gain, transconductance, input capacitance, slew current and swing curve")
     ota_folder = run_deck(deck_text(OTA_DECK.read_text(), header, netlist), folder / "ota")
     ota = figures(ota_folder)
@@ -51,6 +52,17 @@ def block_parameters(header, netlist, folder):
     caps = model.capacitors(figures(run_deck(deck_text("CHIBIQ slice capacitors\n" + body, header, netlist),
                                                  folder / "caps")))
 
+    # The drawn int1 puts couplings on C's plates that its MIM units do not hold. The slice bench's
+    # charge gain with the netlist's int1 over that with the schematic int1 scales C by them alone,
+    # as the settling that both runs share cancels; with the schematic int1 the scale is 1.
+    log("model: int1 charge gain, netlist and schematic")
+    slice_deck = SLICE_DECK.read_text()
+    drawn = figures(run_deck(deck_text(slice_deck, header, netlist), folder / "slice"))
+    schematic = figures(run_deck(deck_text(model.schematic_slice_deck(slice_deck), header, netlist),
+                                 folder / "slice_schematic"))
+    c_scale = model.drawn_c_scale(drawn, schematic)
+    caps["c_ff"] *= c_scale
+
     try:
         values = {name: ota[name] for name in ("a0_db", "gm_ms", "cx_ff", "cout_ff", "slew_ua")}
     except KeyError as error:
@@ -58,7 +70,8 @@ def block_parameters(header, netlist, folder):
     values.update(caps)
     values.update(swing_k2=swing["k2"], swing_k4=swing["k4"], load_ff=LOAD_FF,
                   integrate_ns=INTEGRATE_NS, correct_ns=CORRECT_NS)
-    extra = {"a0_dc_db": 20 * math.log10(swing["a0"]),
+    extra = {"a0_dc_db": 20 * math.log10(swing["a0"]), "c_gain_netlist": drawn["c_gain"],
+             "c_gain_schematic": schematic["c_gain"], "c_scale": c_scale,
              "compression_0p4v_pct": (1 - model.compression(swing["k2"], swing["k4"], 0.4)) * 100}
     return values, extra
 

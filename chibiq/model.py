@@ -192,6 +192,29 @@ def capacitors(figures):
     return values
 
 
+def schematic_slice_deck(deck, root=ROOT):
+    """The slice bench with int1 from its schematic, renamed so that it stands beside the netlist's int1."""
+    text = (Path(root) / "ip" / "integ1.spice").read_text()
+    text = re.sub(r"\binteg1_side\b", "integ1_schematic_side", text)
+    text = re.sub(r"^(\.(?:subckt|ends)\s+)integ1\b", r"\1integ1_schematic", text, flags=re.M)
+    deck, count = re.subn(r"^(\+.*\s)integ1\s*$", r"\1integ1_schematic", deck, flags=re.M)
+    if count != 1:
+        raise ModelError(f"the slice deck has {count} int1 instances, expected one")
+    title, _, rest = deck.partition("\n")
+    return f"{title}\n{text}\n{rest}"
+
+
+def drawn_c_scale(netlist_figures, schematic_figures):
+    """C of the model times this: int1's charge gain in the netlist over that of its schematic."""
+    try:
+        drawn, schematic = netlist_figures["c_gain"], schematic_figures["c_gain"]
+    except KeyError:
+        raise ModelError("a slice run did not print c_gain") from None
+    if not (drawn > 0 and schematic > 0):
+        raise ModelError(f"a slice charge gain is not positive: {drawn}, {schematic}")
+    return drawn / schematic
+
+
 def build(folder, log=print):
     """Compile the model and its testbench with Verilator into folder; return the executable."""
     folder = Path(folder)

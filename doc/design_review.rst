@@ -172,10 +172,13 @@ gives the failing case, its severity, the fix taken and the test or run that cov
      - At ss, 85 C the held f0 follows the supply (+0.99% at 1.62 V, +0.20% at 1.98 V, code 16), and
        int2's X decays more slowly through the integrate part than the loop bench's crossover gives.
      - serious
-     - Not mended. Scratch runs put the cause on the gate drive of the switches on VCMI: a 1.98 V swing
-       on the clock lines of int2 or int1 alone takes 0.5% to 0.6% off at 1.62 V, while the OTA's
-       supply, the switches' widths and the Y-X gate's size leave the spread between the supply ends
-       unchanged (design failure notes).
+     - Not mended. Scratch runs put the cause on the gate drive of the switches: a 1.98 V swing on the
+       clock lines of int2 or int1 alone takes 0.5% to 0.6% off at 1.62 V, and the clock generator alone
+       on 1.98 V leaves 0.07% of the schematic's 0.62% between the supply ends, while the OTA's supply
+       leaves it unchanged. The slow part is int2's integrate-part settling (7.7 ns at 1.62 V against
+       4.8 to 5.9 ns), which Ch stores as if it were the OTA's error. The sampling gates of C and A at
+       mid-supply are its largest share: either one as a 40 ohm gate takes the spread to 0.46%, but
+       lifts Q by 2 to 3, so a mend needs E and the model to move with it (design failure notes).
      - Rows ``f0_trimmed`` and ``f0_held`` (0.3%) at the 12 held points, and ``settle_drift``, int2's
        OTA input at the end of the correct window per output step at each held point less at the trim
        point, read from the trim bench's own runs; all three listed in ``signoff/pending``.

@@ -24,7 +24,7 @@ module chibiq_model (
   real b_ff     = 5696.6;
   real lsb_ff   = 8.487;
   real a_ff     = 7569.4;
-  real c_ff     = 8275.0;
+  real c_ff     = 8215.5;
   real e_ff     = 336.8;
   real i_ff     = 336.8;
   real ch1_ff   = 1167.0;

@@ -356,3 +356,28 @@ def test_read_swing_takes_input_and_output_columns(tmp_path):
     vin, vout = model.read_swing(path)
     assert list(vin) == [0.001, 0.002, 0.003]
     assert list(vout) == [0.5, 0.6, 0.7]
+
+
+def test_schematic_slice_deck_renames_int1_beside_the_netlist():
+    deck = (ROOT / "benches" / "slice_gain.sp").read_text()
+    text = model.schematic_slice_deck(deck)
+    assert text.splitlines()[0] == deck.splitlines()[0]
+    assert ".subckt integ1_schematic " in text
+    assert ".subckt integ1_schematic_side " in text
+    assert ".subckt integ1 " not in text
+    assert " integ1_side" not in text
+    instance = [line for line in text.splitlines() if line.startswith("+ ") and " vdd 0 " in line]
+    assert len(instance) == 1 and instance[0].split()[-1] == "integ1_schematic"
+
+
+def test_schematic_slice_deck_needs_one_int1():
+    with pytest.raises(model.ModelError):
+        model.schematic_slice_deck("title\nvdd vdd 0 1.8\n.end\n")
+
+
+def test_drawn_c_scale():
+    assert model.drawn_c_scale({"c_gain": 1.4444}, {"c_gain": 1.4541}) == pytest.approx(1.4444 / 1.4541)
+    with pytest.raises(model.ModelError):
+        model.drawn_c_scale({}, {"c_gain": 1.4541})
+    with pytest.raises(model.ModelError):
+        model.drawn_c_scale({"c_gain": -1.0}, {"c_gain": 1.4541})

@@ -211,21 +211,22 @@ growing or non-oscillating record, and an unparsable file are errors.
 
 ## Crossing corners
 
-The block benches were also run at the crossing corners by `make crossings` on the tree of commit ca12136,
-with `benches/crossings.toml` at reltol = 5e-5 with KLU, the sign-off tolerance of that time (ss at 1.62 V and
--40 C with res and cap high and with res and cap low, ff at 1.62 V and 85 C, ff at 1.98 V and 85 C with
-res and cap high). The release bench there holds the schematic int1 slice. Every block worked at each of
-them, but the summing-node step after the release of CLR reached 15.6 mV at ff with res and cap high,
-against the 10 mV of the project's row ycm_step, so that case stands in `signoff/pending`.
+The block benches were also run at the crossing corners by `make crossings` on the tree of commit 56c7f00,
+with `benches/crossings.toml` at the sign-off tolerance (ss at 1.62 V and -40 C with res and cap high and
+with res and cap low, ff at 1.62 V and 85 C, ff at 1.98 V and 85 C with res and cap high). The release
+bench there holds the schematic int1 slice. Every block worked at each of them, and the summing-node step
+after the release of CLR stays within the 10 mV of the project's row ycm_step at all four, since VCMI
+recovers on a pull-up that CLR adds (18.7 mV at ff with res and cap high before, with the extracted int1;
+design failure notes).
 
 | Block figure | ss_cold | ff, 1.62 V, 85 C | ss, res and cap low | ff, res and cap high |
 |---|---|---|---|---|
-| Td / correct window (ns) | 31.96 / 15.44 | 32.56 / 15.99 | 31.92 / 15.75 | 31.46 / 17.16 |
+| Td / correct window (ns) | 31.96 / 15.45 | 32.55 / 16.00 | 31.92 / 15.76 | 31.46 / 17.16 |
 | OTA A0 (dB) / phase margin (deg) | 62.7 / 76.1 | 55.8 / 77.7 | 60.1 / 73.2 | 59.2 / 80.8 |
 | CM loop phase margin (deg) | 78.8 | 78.2 | 75.8 | 82.2 |
-| Bias output (uA) / start-up (us) | 14.3 / 0 | 26.1 / 0 | 19.4 / 0 | 20.6 / 0 |
-| Tail margin at the release of CLR (V) | 0.155 | 0.161 | 0.146 | 0.146 |
-| Summing-node step after the release of CLR (mV) | 2.8 | 5.8 | 5.0 | 15.6 |
+| Bias output (uA) / start-up (us) | 14.3 / 0 | 25.4 / 0 | 19.4 / 0 | 19.9 / 0 |
+| Tail margin at the release of CLR (V) | 0.148 | 0.170 | 0.152 | 0.187 |
+| Summing-node step after the release of CLR (mV) | 6.7 | 6.3 | 2.0 | 2.7 |
 
 ## Area
 
@@ -274,7 +275,9 @@ spectra.
 The model reads its parameters at time 0 from the file named by `+chibiq_params=FILE`, one name and
 number a line. An unknown name or a garbled line stops the simulation. Without the file the model takes
 the values that the model bench measured at tt. The model bench (`benches/model.py`) simulates the OTA
-and reads the capacitors at the corner it runs at, writes the file, runs the model's ringing and the
+and reads the capacitors at the corner it runs at, scales C by the charge gain of the slice bench with the
+netlist's int1 over that with the schematic int1 (0.9928 with the drawn int1 at tt, which takes model_f0
+from +0.3001% to -0.1601%), writes the file, runs the model's ringing and the
 transistor ringing, and prints `f0_diff_pct` for the row `model_f0` and `hd3_dbc` for the stretch row
 `hd3`. HD3 is measured with a tone at f0 + 10 kHz and 0.8 Vpp differential output, because the third
 harmonic of a tone at exactly fs/4 aliases onto the tone itself. Compile the model without

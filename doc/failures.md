@@ -601,7 +601,9 @@ single share: either one as a 40 ohm gate takes the spread from 0.62% to 0.46%. 
 Q by 2 to 3, at both supply ends, because the sampling gates' resistance damps the loop; at ss_cold the
 extracted slice already stands at Q 22.27 against the limit of 23. A mend along this line therefore
 needs Q brought back down by E at the same time, a change of int1's drawing, and it was not made in this
-attempt. Scratch copies that added devices to int1's side in the deck itself, where the sign-off's own
+attempt. It also lowers the transistor f0, while model_f0 already stands at +0.2996% at tt and the model
+settles each integrator on its OTA's single pole with no switch resistance, so the model would first
+have to take the sampling and transfer gates' resistance from a block run. Scratch copies that added devices to int1's side in the deck itself, where the sign-off's own
 subcircuit of the same name comes first, changed nothing, and are not in the table.
 
 ## Trim steps of the drawn slice
@@ -752,3 +754,18 @@ signoff/chibiq.toml model --corner tt`) reads model_f0 +0.4998% against its lock
 transistors 2.4950 MHz). The model takes its capacitors from the schematic, and the 0.30% that it stood
 at before already came from what it leaves out (the Y-X gate's jump, above). So centring Q by the drawing
 needs the model to follow the drawn slice's parasitics first. The change is kept outside the tree.
+
+## Model f0 over its limit after the VCMI change
+
+The whole `.ci/run` of 56c7f00 read model_f0 +0.3001% at tt (model 2.506165 MHz, transistors 2.498667
+MHz) against its 0.3%, where earlier runs had read +0.2996% and +0.2999%, so the run failed. The model took
+C from the MIM geometry, while the drawn int1 puts couplings on C's plates (the section Q spread of the
+drawn slice gives 1014 fF between the two sides' C plates) that lower the transistor f0. The slice bench
+reads int1's charge gain as 1.4437 with the extracted int1 and 1.4541 with the schematic int1 at tt
+(`signoff sim signoff/integ1.toml slice_gain --corner tt`, and the same with `--schematic`, 1.4444 and
+1.4541 at the slice's own tolerance). The model bench now runs both and scales C by their ratio, 0.9928,
+which leaves out the settling that both runs share. `signoff sim signoff/chibiq.toml model --corner tt`
+then reads model 2.494667 MHz against 2.498667 MHz, -0.1601%, and HD3 -66.34 dBc; the bench takes 285 s
+of CPU with the two slice runs. Before the change, the same scale computed by hand from that pair of
+slice runs (0.99333) gave -0.127% from the model's own testbench, and the geometric C with the extracted
+int1's charge gain alone (no schematic run) -0.255%.

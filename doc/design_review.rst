@@ -56,7 +56,8 @@ gives the failing case, its severity, the fix taken and the test or run that cov
      - moderate
      - The budget and the model use k' = (Ch + C_X)/D, with C_X from the OTA operating point.
      - ``model_f0`` row from the ``model`` bench at tt, where the model takes C_X from the OTA's own
-       run (+0.26% against the transistors in ``signoff sim`` on commit 46a92e5); ``tests/test_model.py``
+       run (+0.26% against the transistors in ``signoff sim`` on commit 46a92e5; -0.16% in the whole run
+       of 3437f41, with C scaled by the drawn slice's charge gain); ``tests/test_model.py``
        compares the model at A0 = 100 and 316 with equation 5 of the first reference and the plan's pole
        equation. The transistor circuit's correction is weaker than the model's, because the Y-X switch
        disturbs X when it opens (design failure notes).
@@ -209,8 +210,8 @@ gives the failing case, its severity, the fix taken and the test or run that cov
        because the summing-node tracks ran over the bottom plates' tracks. The trim channel now routes
        the summing nodes apart from them (bit weights within 0.7% of binary), and the largest step fell
        from 0.2465% to 0.2345% in the whole run of 834c04e. The trim unit is now 1.91 um instead of
-       2 um, which brings the largest step to 0.2160% with a range of -3.10% to +3.12% (trim range
-       bench at tt). Q is not centred: the spread is the drawn slice's (1.7 on the schematic, 4.3
+       2 um, which brings the largest step to 0.2174% with a range of -3.10% to +3.12% in the whole
+       run of 3437f41. Q is not centred: the spread is the drawn slice's (1.7 on the schematic, 4.3
        drawn) and the gate drive's at ss, -40 C, 1.62 V; array channels ordered by side meet 18 to 22
        but move the transistor f0 from the model's, past model_f0's 0.3% (design failure notes).
      - Rows ``q_centred`` (18 to 22), ``trim_step_tight`` (0.22%) and ``f0_held`` (0.3%);

@@ -755,6 +755,26 @@ transistors 2.4950 MHz). The model takes its capacitors from the schematic, and 
 at before already came from what it leaves out (the Y-X gate's jump, above). So centring Q by the drawing
 needs the model to follow the drawn slice's parasitics first. The change is kept outside the tree.
 
+With the model now taking C from the drawn slice (section Model f0 over its limit after the VCMI change),
+the by-side order was drawn again in a scratch clone of the tree of 3437f41, as the change that had been
+kept outside the tree was lost: each array channel but the trim channel in the order side a, the nets of
+neither side, side b, with E's and I's fine units at 2.35 um, and k nets from each end on metal4. Each
+layout was drawn with `make layout` and run with `signoff run signoff/integ1.toml` (DRC, LVS and
+extraction passed, c_gain failed) and `signoff sim signoff/chibiq.toml ringing`, beside the whole run of
+3437f41 and at low priority, so the last runs hit the bench's time limit:
+
+| Channel order on metal2 (of the channels that hold C), metal4 | c_gain over the three corners | f0 at tt | Q at tt, ss_cold, ff_hot |
+|---|---|---|---|
+| v1n cra ya vss yb crb v1p; cla and clb both at the channel's foot | 1.3965 to 1.4162 | -1.82% | 18.07, 21.19, 18.00 |
+| cla cra ya vss yb crb clb; v1n at the foot, v1p at the head | 1.4711 to 1.4752 | +1.04% | 18.65, 21.89, 18.68 |
+| v1n cra ya vss yb crb v1p; cla at the foot, clb at the head | 1.4015 to 1.4178 | not run to the end (ff_hot -2.02%) | ff_hot 18.05 |
+
+The second meets 18 to 22 at all three corners, but its C's own plates side by side raise the charge gain
+1.6% over the drawn slice's and past the row c_gain (1.4355 to 1.4645), and f0 by 1.1%; the first and third
+put an output beside C's right plate, which adds to D and lowers both. None was kept. The next attempt is
+the second order with C given about 2.5 fewer units' worth of MIM, so that its charge gain returns to
+1.45.
+
 ## Model f0 over its limit after the VCMI change
 
 The whole `.ci/run` of 56c7f00 read model_f0 +0.3001% at tt (model 2.506165 MHz, transistors 2.498667

@@ -12,6 +12,7 @@ xload1 diode1 diode1 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 p
 vout ib2 0 0.65
 
 .control
+set num_threads=1
 save all @m.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xbias.xms.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmk.msky130_fd_pr__nfet_01v8[id]
 echo "bias_dc: operating point"
 op

@@ -27,6 +27,7 @@ cp2c p2c 0 1p
 cp2cb p2cb 0 1p
 
 .control
+set num_threads=1
 echo "clkgen: ten clock periods"
 * A 100 ps step holds every time within 10 ps of a 20 ps step at half the CPU.
 tran 10p 1060n 0 100p

@@ -11,6 +11,7 @@ vvin vin 0 0
 * Four samples span one period of f0, so the ringing left by the release of CLR cancels.
 * Eight samples over two periods leave the same residue of a decaying ringing.
 .control
+set num_threads=1
 save v(outp) v(outn)
 tran 1n 1u
 let vd = v(outp) - v(outn)

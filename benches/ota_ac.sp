@@ -61,6 +61,7 @@ iout_p 0 outp dc 0 ac 0
 iout_n 0 outn dc 0 ac 0
 
 .control
+set num_threads=1
 echo "ota_ac: settling the CMFB with the clocks running"
 op
 let vd = v(vdd)

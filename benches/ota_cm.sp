@@ -51,6 +51,7 @@ btie tie 0 v = 0.5*(v(outp)+v(outn)) - v(cc_ref)
 rtie tie cmfb 1e9
 
 .control
+set num_threads=1
 echo "ota_cm: transient from a 100 mV output CM error"
 op
 let vd = v(vdd)

@@ -9,6 +9,7 @@ vvin vin 0 0
 
 * average over ten whole clock periods, after clear and start-up
 .control
+set num_threads=1
 save i(vdd) v(vdd)
 tran 1n 2.5u
 let supply = -v(vdd) * i(vdd)

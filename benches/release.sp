@@ -10,6 +10,7 @@ vvin vin 0 0
 * CLR falls on a CLK rising edge, so both instants sit 1 ns before that edge.
 * Int1 is simulated as extracted, whose nets are flat: its OTA's tail is xota_tail.
 .control
+set num_threads=1
 save v(xdut.vcmi) v(xdut.xint1.ya) v(xdut.xint1.yb) v(xdut.xint2.ya) v(xdut.xint2.yb)
 save v(xdut.xint1.xota_tail)
 save @m.xdut.xint2.xota.xtail.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xint2.xota.xtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]

@@ -10,6 +10,7 @@ vvin vin 0 pwl(0 0 0.53u 0 0.531u 0.8)
 
 * fit 14 samples from 0.65 us; int2's OTA input X rides along for its settling residue
 .control
+set num_threads=1
 save v(outp) v(outn) v(xdut.p2) v(xdut.xint2.xa) v(xdut.xint2.xb)
 tran 1n 2.01u
 let vd = v(outp) - v(outn)

@@ -40,6 +40,7 @@ xap v1p vcm sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=143 mult=143
 xan v1n vcm sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=143 mult=143
 
 .control
+set num_threads=1
 save v(v1p) v(v1n) v(p1) v(vdd)
 tran 1n 1.46u
 let v1 = v(v1p) - v(v1n)

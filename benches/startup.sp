@@ -13,6 +13,7 @@ vsense2 ib2 diode2 0
 xload2 diode2 diode2 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
+set num_threads=1
 echo "startup: ramp and 20 us record"
 tran 10n 30u 0 20n
 

@@ -56,6 +56,7 @@ xcap_m cm cm en_m enb_m vdd 0 tgate_m
 xcap_s cm cm en_s enb_s vdd 0 tgate_s
 
 .control
+set num_threads=1
 let lo = 0.55*vdd/1.8
 let hi = 1.25*vdd/1.8
 

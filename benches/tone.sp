@@ -17,6 +17,7 @@ bvin vin 0 v = {ampl} * sin(2 * pi * 2.5meg * (time - 0.6u)) * (time < 0.6u ? 0 
 
 * fit the gain over the last 1.6 us and the settling over the last microsecond
 .control
+set num_threads=1
 save v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.p1) v(xdut.p1c) v(xdut.p2) v(xdut.p2c)
 tran 1n 6u
 let vd = v(outp) - v(outn)

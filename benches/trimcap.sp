@@ -30,6 +30,7 @@ vdrv_b drv_b 0 {vdd/2}
 xarray_b top_b drv_b vcm t0 t1 t2 t3 t4 vdd 0 trim_array
 
 .control
+set num_threads=1
 let omega = 2*pi*2.5meg
 let ceff = vector(32)
 let cdrv = vector(32)

@@ -137,6 +137,26 @@ def input_residue(path, threshold=0.9, start=0.0, count=None):
     return float(np.dot(inputs, steps) / np.dot(steps, steps))
 
 
+def reference_move(path, threshold=0.9, start=0.0, count=None):
+    """Largest peak-to-peak move of the record's fifth column (a reference level) within one period.
+
+    A period runs from one falling edge of the phase to the next, over the fitted samples.
+    """
+    time, _, phase, _, level = load_record(path, columns=5)
+    instants = edges(time, phase, threshold, rising=False)
+    instants = instants[instants >= start]
+    if count is not None:
+        instants = instants[:count + 1]
+    if instants.size < 2:
+        raise FitError(f"{instants.size} phase edges after the start: a period needs two")
+    moves = []
+    for begin, end in zip(instants[:-1], instants[1:]):
+        inside = (time >= begin) & (time <= end)
+        window = np.concatenate([np.interp([begin, end], time, level), level[inside]])
+        moves.append(window.max() - window.min())
+    return float(max(moves))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fit f0 and Q to the ringing of a CHIBIQ record.")
     parser.add_argument("record", help="columns: time (s), differential output (V), sampling phase (V)")

@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from chibiq.fit import FitError, fit_record, input_residue
+from chibiq.fit import FitError, fit_record, input_residue, reference_move
 
 ROOT = Path(__file__).resolve().parents[1]
 RINGING_DECK = ROOT / "benches" / "ringing.sp"
@@ -113,18 +113,31 @@ def run_deck(text, folder):
     return folder
 
 
-def measure_f0(code, header, netlist, folder, options=None):
-    """f0 in Hz from the ringing at one code."""
+def measure_ringing(code, header, netlist, folder, options=None):
+    """The pole-pair fit (f0 in Hz, Q) of the ringing at one code."""
     run_deck(ringing_deck(header, netlist, code, options), folder)
     try:
-        return fit_record(Path(folder) / "ring.txt", start=RINGING_START_S, count=RINGING_SAMPLES)["f0_hz"]
+        return fit_record(Path(folder) / "ring.txt", start=RINGING_START_S, count=RINGING_SAMPLES)
     except FitError as error:
         raise SimError(f"code {code}: {error}") from None
+
+
+def measure_f0(code, header, netlist, folder, options=None):
+    """f0 in Hz from the ringing at one code."""
+    return measure_ringing(code, header, netlist, folder, options)["f0_hz"]
 
 
 def residue_pct(folder):
     """Int2's settling residue of a ringing run, in percent of the output step."""
     try:
         return 100 * input_residue(Path(folder) / "ring.txt", start=RINGING_START_S, count=RINGING_SAMPLES)
+    except FitError as error:
+        raise SimError(f"{folder}: {error}") from None
+
+
+def reference_move_mv(folder):
+    """Largest move of Ch's reference level within one period of a ringing run, in mV."""
+    try:
+        return 1e3 * reference_move(Path(folder) / "ring.txt", start=RINGING_START_S, count=RINGING_SAMPLES)
     except FitError as error:
         raise SimError(f"{folder}: {error}") from None

@@ -198,3 +198,38 @@ def test_residue_of_a_still_output_is_an_error(tmp_path):
     np.savetxt(path, np.column_stack([time, np.zeros_like(time), phase, np.zeros_like(time)]))
     with pytest.raises(fit.FitError, match="does not move"):
         fit.input_residue(path)
+
+
+def reference_record(path, kicks, count=16):
+    """Five-column record whose reference level takes one kick, decaying, in each period."""
+    time = np.arange(0, count * 100e-9, 0.25e-9)
+    period = np.floor(time / 100e-9).astype(int)
+    phase = np.where((time % 100e-9) < 50e-9, 1.8, 0.0)
+    since = time % 100e-9
+    level = 0.93 + np.array(kicks)[period % len(kicks)] * np.exp(-since / 5e-9)
+    value = ringing(2.5e6, 20, count=count)[period]
+    np.savetxt(path, np.column_stack([time, value, phase, np.zeros_like(time), level]))
+    return path
+
+
+@pytest.mark.parametrize("kicks, largest", [([0.1e-3, 0.3e-3], 0.3e-3), ([0.3e-3, -0.1e-3], 0.3e-3), ([-0.2e-3], 0.2e-3)])
+def test_reference_move_takes_the_worst_period(tmp_path, kicks, largest):
+    path = reference_record(tmp_path / "ring.txt", kicks)
+    assert fit.reference_move(path, start=0.0, count=12) == pytest.approx(largest, rel=0.02)
+
+
+def test_reference_move_of_a_still_level_is_zero(tmp_path):
+    path = reference_record(tmp_path / "ring.txt", [0.0])
+    assert fit.reference_move(path) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_reference_move_needs_a_fifth_column(tmp_path):
+    path = stepped_record(tmp_path / "ring.txt", 0.001)
+    with pytest.raises(fit.FitError, match="expected 5 columns"):
+        fit.reference_move(path)
+
+
+def test_reference_move_needs_a_whole_period(tmp_path):
+    path = reference_record(tmp_path / "ring.txt", [0.1e-3], count=3)
+    with pytest.raises(fit.FitError, match="a period needs two"):
+        fit.reference_move(path, start=250e-9)

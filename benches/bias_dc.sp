@@ -2,7 +2,7 @@ Bias operating point and output compliance
 
 vdd vdd 0 {vdd}
 xbias ib1 ib2 ib3 vcmi 0 vdd 0 bias_cgm
-xvcmi vcmi ib3 ib1 0 vdd 0 vcmi_ref
+xvcmi vcmi vcmiq ib3 ib1 0 vdd 0 vcmi_ref
 
 * OTA bias diode on ib1
 vsense1 ib1 diode1 0
@@ -28,6 +28,8 @@ echo "gm_id = $&gm_id"
 echo "vgs_load_v = $&vgs_load"
 echo "idd_ua = $&idd_ua"
 echo "startup_na = $&startup_na"
+let vcmiq_offset_mv = (v(vcmiq) - v(vcmi)) * 1e3
+echo "vcmiq_offset_mv = $&vcmiq_offset_mv"
 let vtop = v(vdd)
 let vlow = vtop * 0.9
 let vhigh = vtop * 1.1

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 vclk clksrc 0 pulse(0 {vdd} 5n 1n 1n 49n 100n)
 rclk clksrc clk 50
 
-xclkgen clk p1 p1b p2 p2b p1e p1eb p2e p2eb p1k p1kb p2k p2kb p1c p1cb p2c p2cb vdd 0 clkgen
+xclkgen clk p1 p1b p2 p2b p1e p1eb p2e p2eb p1k p1kb p2k p2kb p1c p1cb p2c p2cb p1ce p1ceb p2ce p2ceb vdd 0 clkgen
 
 * switch gate and wire load estimate, 1 pF per output
 cp1 p1 0 1p
@@ -25,6 +25,10 @@ cp1c p1c 0 1p
 cp1cb p1cb 0 1p
 cp2c p2c 0 1p
 cp2cb p2cb 0 1p
+cp1ce p1ce 0 1p
+cp1ceb p1ceb 0 1p
+cp2ce p2ce 0 1p
+cp2ceb p2ceb 0 1p
 
 .control
 set num_threads=1
@@ -66,6 +70,12 @@ meas tran p2_fall2 when v(p2)=$vm fall=1 td=$&p2_rise > /dev/null
 meas tran p1_rise2 when v(p1)=$vm rise=1 td=$&p2_rise > /dev/null
 meas tran p2e_rise when v(p2e)=$vm rise=1 td=$&p1_fall > /dev/null
 
+* take the early correction complements from the same windows
+meas tran p1ce_fall when v(p1ce)=$vm fall=1 td=900n > /dev/null
+meas tran p1ce_rise when v(p1ce)=$vm rise=1 td=$&p1k_fall > /dev/null
+meas tran p2ce_fall when v(p2ce)=$vm fall=1 td=$&p2_rise > /dev/null
+meas tran p2ce_rise when v(p2ce)=$vm rise=1 td=$&p2k_fall > /dev/null
+
 * combine the phase figures
 let gap_a = p1_rise - p2_fall
 let gap_b = p2_rise - p1_fall
@@ -104,6 +114,18 @@ echo "correct_min_ns = $&correct_min_ns"
 echo "kgap_ns = $&kgap_ns"
 echo "kfall_ns = $&kfall_ns"
 echo "phase_ns = $&phase_ns"
+
+* lead of pce over pc, and pce's rise after pk and pc
+let lead1 = p1c_fall - p1ce_fall
+let lead2 = p2c_fall - p2ce_fall
+let ce_lead_min_ns = min(lead1, lead2) * 1e9
+let ce_lead_max_ns = max(lead1, lead2) * 1e9
+let ce_gap_min_ns = min(p1ce_rise - p1k_fall, p2ce_rise - p2k_fall) * 1e9
+let ce_rise_min_ns = min(p1ce_rise - p1c_rise, p2ce_rise - p2c_rise) * 1e9
+echo "ce_lead_min_ns = $&ce_lead_min_ns"
+echo "ce_lead_max_ns = $&ce_lead_max_ns"
+echo "ce_gap_min_ns = $&ce_gap_min_ns"
+echo "ce_rise_min_ns = $&ce_rise_min_ns"
 
 * follow Td from the first clock edge
 * The last period gives the final value, and the lock time runs from the

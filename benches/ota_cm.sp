@@ -11,7 +11,7 @@ iref vdd ibias dc 20u
 * summing-node level from its own reference, on the OTA's tail gate voltage
 istack vdd stack dc 30u
 ifollow vdd vcmi dc 60u
-xvcmi vcmi stack ibias 0 vdd 0 vcmi_ref
+xvcmi vcmi vcmiq stack ibias 0 vdd 0 vcmi_ref
 
 * hold the inputs on X at VCMI
 vinp inp_src vcmi dc 0

@@ -4,7 +4,7 @@ Bias start-up from a supply ramp
 .param tramp=10u
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 xbias ib1 ib2 ib3 vcmi 0 vdd 0 bias_cgm
-xvcmi vcmi ib3 ib1 0 vdd 0 vcmi_ref
+xvcmi vcmi vcmiq ib3 ib1 0 vdd 0 vcmi_ref
 
 * OTA bias diodes, gate near 0.64 V at tt
 vsense1 ib1 diode1 0

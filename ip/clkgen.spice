@@ -30,6 +30,16 @@ xcap slow vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF unit
 xsense slow out vdd vss clkgen_inv wn=0.42 wp=1 $ minimum load on the RC node
 .ends clkgen_rcdelay
 
+* lag for the correction window: strong inverter, n-diffusion resistor, one MIM unit, inverter
+* The resistor is n-diffusion rather than poly because its tempco of +0.14 %/K shortens the lag
+* at -40 C, where the gates are slowest. A poly lag spread 2.3 to 1 from ff_hot to ss_cold.
+.subckt clkgen_lag in out vdd vss length=39.5
+xdrive in mid vdd vss clkgen_inv wn=1.5 wp=1 $ strong pull-down, so the resistor and not the gate sets the timed edge
+xres mid slow vss sky130_fd_pr__res_generic_nd w=0.42 l={length} $ 120 ohm/sq, about 11 kohm at the default length
+xcap slow vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF unit
+xsense slow out vdd vss clkgen_inv wn=0.42 wp=1 $ minimum load on the RC node
+.ends clkgen_lag
+
 * output pair: even = in, odd = not in
 * The odd side passes through an always-on transmission gate instead of an
 * inverter, so both drivers switch within 0.1 ns of each other.
@@ -47,7 +57,10 @@ xoddp odd drive_odd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=4 mult=4 ad=1.4
 * It copies the gates from the sense inverter to the correction window, with
 * the output pair scaled to a fourteenth of its width and load.
 .subckt clkgen_replica in out vdd vss
-xtrip in vdd trip_b vdd vss clkgen_nand2 wn=0.42 wp=0.42 $ copies xtrip
+xlag in lag vdd vss clkgen_lag length=63.5 $ 20/13 of the phase's xlag, so Td keeps its place
+xlagnand lag vdd lag_b vdd vss clkgen_nand2 wn=0.42 wp=1 $ copies xlatenand
+xlaginv lag_b lagged vdd vss clkgen_inv wn=0.42 wp=1 $ copies xlateinv
+xtrip lagged vdd trip_b vdd vss clkgen_nand2 wn=0.42 wp=0.42 $ copies xtrip
 xdone trip_b done vdd vss clkgen_inv wn=0.42 wp=1 $ copies xdone
 xwindow done vdd window_b vdd vss clkgen_nand2 wn=1 wp=2.5 $ copies xwindow
 xwindowload window_b window_dummy vdd vss clkgen_inv wn=0.42 wp=1 $ copies xwindown
@@ -71,7 +84,7 @@ xoutload out vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ stands in for the predrive
 * 13/20 of the other phase. The sense node floats during both ramps, so the
 * ramp sees the same capacitance in both, and the pulse moves no charge once
 * the level repeats from period to period.
-.subckt clkgen_phase req main_b reset_n other_z other_zb own_z own_zb vbn p pb pe peb pk pkb pc pcb vdd vss
+.subckt clkgen_phase req main_b reset_n other_z other_zb own_z own_zb vbn p pb pe peb pk pkb pc pcb pce pceb vdd vss
 
 * delay the falling edge of the main phase
 xreqn req req_b vdd vss clkgen_inv wn=1.5 wp=4 $ low resistance next to xres
@@ -128,12 +141,29 @@ xkfbb kfb_b kfb vdd vss clkgen_inv wn=0.42 wp=1 $ minimum
 xcfb pc cfb_b vdd vss clkgen_inv wn=0.42 wp=1 $ same as xkfb
 xcfbb cfb_b cfb vdd vss clkgen_inv wn=0.42 wp=1 $ same as xkfb
 xkgate window_b cfb kdrive vdd vss clkgen_nor2 wn=1.5 wp=6 $ same as xmain
-xcgate window kfb cdrive vdd vss clkgen_nor2 wn=1.5 wp=6 $ same as xmain
+xcgate window_late kfb cdrive vdd vss clkgen_nor2 wn=1.5 wp=6 $ same as xmain
 xpk kdrive pk pkb vdd vss clkgen_pair
 xpc cdrive pc pcb vdd vss clkgen_pair
+
+* hold back the fall of pc so that pce can fall first
+* The lag sits inside the loop that sets Td, and the replica carries 20/13 of it, so pk and pc
+* keep their times and the window itself comes earlier by the lag. Only the rising edge of the
+* window is held back, because the rise of pc waits for pk to fall anyway.
+xlag window late vdd vss clkgen_lag length=39.5 $ lead of 0.52 ns at ff, 1.98 V, -40 C and 0.97 ns at ss_cold
+xlatenand window late window_late_b vdd vss clkgen_nand2 wn=0.42 wp=1 $ minimum
+xlateinv window_late_b window_late vdd vss clkgen_inv wn=0.42 wp=1 $ minimum, like xwindown
+
+* early correction complement
+* It falls with the window through gates that copy xlatenand and xlateinv, so the lead over pc
+* is the lag alone. It rises only once pc is back up.
+xearlynand window vdd window_early_b vdd vss clkgen_nand2 wn=0.42 wp=1 $ copies xlatenand
+xearlyinv window_early_b window_early vdd vss clkgen_inv wn=0.42 wp=1 $ copies xlateinv
+xcefb pc pc_off vdd vss clkgen_inv wn=0.42 wp=1 $ minimum
+xcegate window_early pc_off cedrive vdd vss clkgen_nor2 wn=1.5 wp=6 $ same as xcgate
+xpce cedrive pce pceb vdd vss clkgen_pair
 .ends clkgen_phase
 
-.subckt clkgen clk p1 p1b p2 p2b p1e p1eb p2e p2eb p1k p1kb p2k p2kb p1c p1cb p2c p2cb vdd vss
+.subckt clkgen clk p1 p1b p2 p2b p1e p1eb p2e p2eb p1k p1kb p2k p2kb p1c p1cb p2c p2cb p1ce p1ceb p2ce p2ceb vdd vss
 
 * buffer the system clock
 xclkb clk ckb vdd vss clkgen_inv wn=1 wp=2 $ light load on the 50 ohm line
@@ -161,7 +191,7 @@ xmeasure2 p2 p2late measure2_b vdd vss clkgen_nand2 wn=0.42 wp=1 $ minimum
 xreset1 p1b measure2_b reset1_n vdd vss clkgen_nand2 wn=1 wp=2.5 $ drives one reset
 xreset2 p2b measure1_b reset2_n vdd vss clkgen_nand2 wn=1 wp=2.5 $ drives one reset
 
-xphase1 req1 main_b1 reset1_n z2 z2b z1 z1b vbn p1 p1b p1e p1eb p1k p1kb p1c p1cb vdd vss clkgen_phase
-xphase2 req2 main_b2 reset2_n z1 z1b z2 z2b vbn p2 p2b p2e p2eb p2k p2kb p2c p2cb vdd vss clkgen_phase
+xphase1 req1 main_b1 reset1_n z2 z2b z1 z1b vbn p1 p1b p1e p1eb p1k p1kb p1c p1cb p1ce p1ceb vdd vss clkgen_phase
+xphase2 req2 main_b2 reset2_n z1 z1b z2 z2b vbn p2 p2b p2e p2eb p2k p2kb p2c p2cb p2ce p2ceb vdd vss clkgen_phase
 
 .ends clkgen

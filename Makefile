@@ -36,7 +36,7 @@ blocks:
 
 # run each block's bench once at the crossing corners, outside CI
 crossings: layout
-	signoff sim benches/crossings.toml clkgen ota_ac ota_cm bias_dc startup tgate trimcap release --out build/crossings
+	signoff sim benches/crossings.toml clkgen ota_ac ota_cm bias_dc startup tgate bootsw trimcap release --out build/crossings
 
 trimrange:
 	signoff sim $(CONFIG) trimrange --corner tt

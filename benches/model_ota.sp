@@ -12,7 +12,7 @@ iref vdd ibias dc 20u
 * summing-node level from its own reference
 istack vdd stack dc 30u
 ifollow vdd vcmi dc 60u
-xvcmi vcmi stack ibias 0 vdd 0 vcmi_ref
+xvcmi vcmi vcmiq stack ibias 0 vdd 0 vcmi_ref
 
 * drive the inputs differentially around VCMI from one source
 vid vid 0 dc 0 ac 1
@@ -23,8 +23,8 @@ rinp inp_r inp 50
 rinn inn_src inn 50
 
 * Y-X switch of each side, open as in the correct window, with its Y side on VCMI
-xyx_p vcmi inp 0 vdd vdd 0 tgate_xl
-xyx_n vcmi inn 0 vdd vdd 0 tgate_xl
+xyx_p vcmi 0 inp 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.2 as=3.2 pd=25.6 ps=25.6
+xyx_n vcmi 0 inn 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.2 as=3.2 pd=25.6 ps=25.6
 
 * place OTA and CMFB, sensing their output currents apart
 xota inp inn ota_p ota_n cmfb vbref ibias vdd_ota 0 ota_fc

@@ -2,6 +2,7 @@ CHIBIQ int1 slice charge gain
 .include $ROOT/ip/bias_cgm.spice
 .include $ROOT/ip/vcmi_ref.spice
 .include $ROOT/ip/clkgen.spice
+.include $ROOT/ip/clkboost.spice
 
 * supply, common mode, clock and code 16 through their source impedances
 vdd vdd 0 {vdd}
@@ -28,14 +29,19 @@ rv2n v2nsrc v2n 100
 
 * bias, summing-node reference and clocks as in the filter
 xbias ib1 ib2 ib3 vcmi 0 vdd 0 bias_cgm
-xvcmi vcmi ib3 ib1 0 vdd 0 vcmi_ref
-xclk clk p1 p1b p2 p2b p1e p1eb p2e p2eb p1k p1kb p2k p2kb p1c p1cb p2c p2cb vdd 0 clkgen
+xvcmi vcmi vcmiq ib3 ib1 0 vdd 0 vcmi_ref
+xclk clk p1 p1b p2 p2b p1e p1eb p2e p2eb p1k p1kb p2k p2kb p1c p1cb p2c p2cb p1ce p1ceb p2ce p2ceb vdd 0 clkgen
+xboostp1 vcm p1h p1 p1b vdd 0 clkboost
+xboostp2e vcm p2eh p2e p2eb vdd 0 clkboost
+xboostp1k vcm p1kh p1k p1kb vdd 0 clkboost
+xboostp1c vcm p1ch p1c p1cb vdd 0 clkboost
+xboostp1ce vcm p1ceh p1ce p1ceb vdd 0 clkboost
 vib2 ib2 ib2load 0
 xib2 ib2load ib2load 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * the slice, loaded by int2's A capacitors (143 units a side)
-xdut v2p v2n v1p v1n vcm vcmi ib1 clr trim0 trim1 trim2 trim3 trim4
-+ p1 p1b p2 p2b p2e p2eb p1k p1kb p1c p1cb vdd 0 integ1
+xdut v2p v2n v1p v1n vcm vcmi vcmiq ib1 clr trim0 trim1 trim2 trim3 trim4
++ p1 p1b p2 p2b p1h p2eh p1kh p1ch p1ceh vdd 0 integ1
 xap v1p vcm sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=143 mult=143
 xan v1n vcm sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=143 mult=143
 

@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from chibiq import trim  # noqa: E402
 from chibiq.shared import point_key, shared_result  # noqa: E402
-from chibiq.sim import RINGING_DECK, SimError, header_at, measure_f0, residue_pct  # noqa: E402
+from chibiq.sim import RINGING_DECK, SimError, header_at, measure_f0, measure_ringing, reference_move_mv, residue_pct  # noqa: E402
 
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
@@ -39,15 +39,19 @@ def main():
         code, trim_residue = shared_trim(trim_header, netlist, folder.parent / "trim_27c_1v8")
 
         # hold the code at the point's own supply and temperature
-        f0 = measure_f0(code, header, netlist, folder / "held")
+        held = measure_ringing(code, header, netlist, folder / "held")
         residue = residue_pct(folder / "held")
+        move = reference_move_mv(folder / "held")
     except (SimError, trim.TrimError, OSError, ValueError, KeyError) as error:
         print(f"trim: error: {error}", file=sys.stderr)
         return 1
 
+    f0 = held["f0_hz"]
     print(f"code = {code}")
     print(f"f0_mhz = {f0 / 1e6:.5f}")
     print(f"f0_error_pct = {trim.error_pct(f0):.4f}")
+    print(f"q = {held['q']:.4f}")
+    print(f"vcmiq_move_mv = {move:.4f}")
     print(f"residue_pct = {residue:.4f}")
     print(f"residue_drift_pct = {residue - trim_residue:.4f}")
     return 0

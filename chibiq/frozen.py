@@ -13,6 +13,9 @@ STATES = {
 }
 PHASES = ("p1", "p1e", "p1k", "p1c", "p2", "p2e", "p2k", "p2c")
 
+# a boosted line's high level, VCM plus the boot capacitor's share of VDD
+LINE_HIGH = "(vdd/2 + 0.85*vdd)"
+
 
 def role(k, state):
     """What integrator k does in a state: integrate or correct in its own phase, else hold."""
@@ -39,16 +42,17 @@ PHASE_SOURCES
 
 * filter without its clock generator
 xbias ib1 ib2 ib3 vcmi 0 vdd 0 bias_cgm
-xvcmi vcmi ib3 ib1 0 vdd 0 vcmi_ref
-xint1 xa1 xb1 ya1 yb1 xoa1 xob1 cm1 cmo1 outp outn v1p v1n vcm vcmi ib1 clr t0 t1 t2 t3 t4
-+ p1 p1b p2 p2b p2e p2eb p1k p1kb p1c p1cb vdd 0 integ1_open
-xint2 xa2 xb2 ya2 yb2 xoa2 xob2 cm2 cmo2 v1p v1n inp inn outp outn vcm vcmi ib2 clr t0 t1 t2 t3 t4
-+ p1 p1b p2 p2b p1e p1eb p2k p2kb p2c p2cb vdd 0 integ2_open
+xvcmi vcmi vcmiq ib3 ib1 0 vdd 0 vcmi_ref
+xint1 xa1 xb1 ya1 yb1 xoa1 xob1 cm1 cmo1 outp outn v1p v1n vcm vcmi vcmiq ib1 clr t0 t1 t2 t3 t4
++ p1 p1b p2 p2b p1h p2eh p1kh p1ch p1ceh vdd 0 integ1_open
+xint2 xa2 xb2 ya2 yb2 xoa2 xob2 cm2 cmo2 v1p v1n inp inn outp outn vcm vcmi vcmiq ib2 clr t0 t1 t2 t3 t4
++ p1 p1b p2 p2b p2h p1eh p2kh p2ch p2ceh vdd 0 integ2_open
 cwv1p v1p 0 40f
 cwv1n v1n 0 40f
 cwop outp 0 40f
 cwon outn 0 40f
 cwvcmi vcmi 0 80f
+cwvcmiq vcmiq 0 40f
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
@@ -118,6 +122,9 @@ def deck(state, header, netlist, control):
     for phase, level in levels.items():
         sources.append(f"v{phase} {phase} 0 {{{level}*vdd}}")
         sources.append(f"v{phase}b {phase}b 0 {{{1 - level}*vdd}}")
+        sources.append(f"v{phase}h {phase}h 0 {{{level}*{LINE_HIGH}}}")
+    for k in (1, 2):
+        sources.append(f"vp{k}ceh p{k}ceh 0 {{{levels[f'p{k}c']}*{LINE_HIGH}}}")
     slices = "".join(open_slice((ROOT / "ip" / f"integ{k}.spice").read_text(), f"integ{k}") for k in (1, 2))
     body = BENCH.replace("PHASE_SOURCES", "\n".join(sources)).replace("CONTROL", control)
     return f"CHIBIQ frozen in state {state}\n.include {header}\n.include {netlist}\n{slices}{body}"

@@ -4,14 +4,6 @@
 * The nfet is about 0.65 of the pfet width, the ratio at which the charges
 * injected by the two devices cancel at VCM.
 
-* Switch of about 40 ohm
-.subckt tgate_xl a b en enb vdd vss
-* 41 x 5 um, carries the top of the swing alone and sets the worst R_on
-xp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=205 l=0.35 nf=41 ad=30.45 as=30.45 pd=222.2 ps=222.2
-* 27 x 4.9 um, 0.65 of the pfet width for charge balance
-xn a en b vss sky130_fd_pr__nfet_01v8_lvt w=132.3 l=0.15 nf=27 ad=19.89 as=19.89 pd=145.3 ps=145.3
-.ends tgate_xl
-
 * Switch of about 150 ohm
 .subckt tgate_l a b en enb vdd vss
 * 11 x 4.9 um, sets the worst R_on

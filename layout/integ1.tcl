@@ -26,8 +26,12 @@ set size {
     cmfbp    {plvt 1.68 0.35 1}
     clrn     {n    0.84 0.15 1}
     clrp     {p    1.68 0.15 1}
-    xl_p     {plvt 5    0.35 41}
-    xl_n     {nlvt 4.9  0.15 27}
+    yx       {nlvt 5    0.15 4}
+    qv       {nlvt 5    0.15 2}
+    qy       {nlvt 5    0.15 2}
+    cv       {nlvt 5    0.15 16}
+    ct       {nlvt 5    0.15 8}
+    cy       {nlvt 5    0.15 8}
     l_p      {plvt 4.9  0.35 11}
     l_n      {nlvt 5    0.15 7}
     m_p      {plvt 4.5  0.35 3}
@@ -39,6 +43,22 @@ set size {
     hold     {n    15   20   2}
 }
 
+# Bootstrapped switch of C (ip/bootsw.spice), and the sides of its MIMs (um)
+set size [dict merge $size {
+    boot_sw  {nlvt 5    0.15 10}
+    boot_in  {nlvt 5    0.15 1}
+    boot_bot {n    2    0.15 1}
+    boot_chg {p    3    0.15 1}
+    boot_gd1 {n    6    0.15 1}
+    boot_gd2 {n    1.5  0.15 1}
+    boot_mid {p    2    0.15 1}
+    boot_tg  {p    5    0.15 1}
+    boot_zup {p    1    0.15 1}
+    boot_zc  {p    1    0.15 1}
+    boot_zdn {n    1    0.15 1}
+}]
+set boot_mim {cb 20 cbot 6}
+
 # Poly resistors: width, segment length, segments in series
 set resistor {
     filter {0.69 10 2}
@@ -46,13 +66,13 @@ set resistor {
     vcp    {0.69 13 4}
 }
 
-# MIM units of each side, and of each CMFB capacitor. E also takes two 2 um
+# MIM units of each side, and of each CMFB capacitor. E also takes two 4.6 um
 # units (Ef), which fill the one free slot of each side beside the trim bits.
-set units {D 105 C 156 E 6 Ch 22}
+set units {D 105 C 156 E 4 Ch 22}
 set fine_units {Ef 2}
 set cmfb_units {sense 3 switched 9}
 set unit_side 5
-set fine_side 2
+set fine_side 4.6
 set trim_side 1.91
 
 # Layout pitches (um)
@@ -327,18 +347,20 @@ proc capacitor_unit {cell side direction} {
     save $cell
 }
 
-# Device list: instance, cell, pins and nets; big devices split into blocks
+# Device list: instance, cell, pins and nets, and body; big devices split
+# into blocks
 set devices {}
-proc mos {name kind gate source drain {scale 1}} {
+proc mos {name kind gate source drain {scale 1} {body ""}} {
     global size devices max_fingers
     lassign [dict get $size $kind] type w l nf
     set w [expr {$w * $scale}]
+    if {$body eq ""} {set body [expr {[string match p* $type] ? "vdd" : "vss"}]}
     set blocks [expr {($nf + $max_fingers - 1) / $max_fingers}]
     for {set b 0} {$b < $blocks} {incr b} {
         set fingers [expr {$nf / $blocks + ($b < $nf % $blocks ? 1 : 0)}]
         set cell [string map {. p} "${type}_${w}_${l}_$fingers"]
         transistor $cell $type $w $l $fingers
-        lappend devices [list $name.$b $cell [list G $gate S $source D $drain]]
+        lappend devices [list $name.$b $cell [list G $gate S $source D $drain] $body]
     }
 }
 
@@ -429,17 +451,45 @@ proc trim_switches {side drv vcm} {
     }
 }
 
+# Single MIM of a given side, drawn with its pins above it
+proc mim {name side top bottom} {
+    global devices
+    set cell [string map {. p} "mim_$side"]
+    capacitor_unit $cell $side up
+    lappend devices [list $name $cell [list T $top B $bottom] vss]
+}
+
+# Bootstrapped switch with its capacitors. The pfets on top take top as
+# their body, so they need an n-well of their own away from every well at vdd.
+proc bootsw {name in out en enb} {
+    global boot_mim
+    foreach node {top bot gate mid z zc} {set $node ${name}_$node}
+    mim $name.cb [dict get $boot_mim cb] $top $bot
+    mim $name.cbot [dict get $boot_mim cbot] $bot vss
+    mos $name.sw boot_sw $gate $in $out
+    mos $name.in boot_in $gate $bot $in
+    mos $name.bot boot_bot $enb vss $bot
+    mos $name.gd1 boot_gd1 vdd $mid $gate
+    mos $name.gd2 boot_gd2 $enb vss $mid
+    mos $name.zdn boot_zdn $en $bot $z
+    mos $name.mid boot_mid $enb vdd $mid
+    mos $name.zup boot_zup $en vdd $zc
+    mos $name.zc boot_zc vss $zc $z
+    mos $name.chg boot_chg $gate vdd $top 1 $top
+    mos $name.tg boot_tg $z $top $gate 1 $top
+}
+
 # Switches and hold load of one side
 proc side_switches {side vc out} {
     set y y$side; set x x$side; set q q$side
     set cl cl$side; set cr cr$side; set hl hl$side
-    tgate yx$side xl $y $x p1c p1cb
-    tgate qv$side l $q vcmi p1c p1cb
-    tgate qy$side l $q $y p1k p1kb
-    tgate cs$side l $cl $vc p2 p2b
-    tgate cv$side xl $cr vcmi p2e p2eb
-    tgate ct$side xl $cl vcm p1 p1b
-    tgate cy$side xl $cr $y p1 p1b
+    mos yx$side yx p1ch $y $x
+    mos qv$side qv p1ceh $q vcmiq
+    mos qy$side qy p1kh $q $y
+    bootsw cs$side $vc $cl p2 p2b
+    mos cv$side cv p2eh $cr vcmi
+    mos ct$side ct p1h $cl vcm
+    mos cy$side cy p1h $cr $y
     tgate clry$side m $y vcmi clr clrb
     tgate hs$side l $out $hl p2 p2b
     mos hold$side hold $hl vss vss
@@ -464,12 +514,15 @@ foreach direction {down up} {
 }
 
 # Rows of devices, packed left to right into rows of even width; the input
-# pair blocks come first and the tall devices last
-set tall {}; set nrow {}; set prow {}
+# pair blocks come first and the tall devices last. The bootstrapped switches
+# take a row of their own.
+set tall {}; set nrow {}; set prow {}; set boot_row {}
 foreach device $devices {
     lassign $device name cell
     set type [dict get $cells($cell) type]
-    if {$type eq "res" || [string match hold* $name]} {
+    if {[string match {cs[ab].*} $name]} {
+        lappend boot_row $device
+    } elseif {$type eq "res" || [string match hold* $name]} {
         lappend tall $device
     } elseif {[string match n* $type]} {
         lappend nrow $device
@@ -510,6 +563,7 @@ foreach {power list} [list vss $nrow vdd $prow] {
         lappend device_rows [list $power $row]
     }
 }
+lappend device_rows [list vss $boot_row]
 
 # Plate nets and cell of one MIM unit
 proc plates {kind side} {
@@ -528,8 +582,8 @@ proc plates {kind side} {
 
 # Nets of the capacitor array, whose spines stand outside those of the
 # device rows
-set ports {v2p v2n v1p v1n vcm vcmi ibias clr t0 t1 t2 t3 t4 p1 p1b p2 p2b p2e p2eb
-    p1k p1kb p1c p1cb vdd vss}
+set ports {v2p v2n v1p v1n vcm vcmi vcmiq ibias clr t0 t1 t2 t3 t4 p1 p1b p2 p2b p1h p2eh
+    p1kh p1ch p1ceh vdd vss}
 set array_nets {cmfb top_p bot_p top_n bot_n}
 foreach kind {D C E Ef Ch T0 T1 T2 T3 T4 dummy} {
     foreach side {a b} {lappend array_nets {*}[lrange [plates $kind $side] 0 1]}
@@ -555,19 +609,42 @@ proc channel_tracks {nets base share} {
     return [list $tracks [expr {max($lower * $track_pitch, $upper * $upper_pitch)}]]
 }
 
-# Place one row of devices from x = 0, standing on its rail at height y
+# Place one row of devices from x = 0, standing on its rail at height y.
+# Devices on another body than the row's supply form runs with their own rail
+# and well, which reach the channel through a contact in the gap before them.
 proc place_devices {items power y} {
     global cells rails
     set x 0
     set top $y
-    set placed {}
     set channel_pins {}
+    set runs {}
+    set body $power
+    set start 0
+    set placed {}
+    set previous ""
     foreach device $items {
-        lassign $device name cell nets
+        lassign $device name cell nets item_body
+        if {$item_body eq ""} {set item_body $power}
         set info $cells($cell)
+        set type [dict get $info type]
         lassign [dict get $info box] x0 y0 x1 y1
+
+        # Widen the gap to a new body or next to a MIM, which keeps unrelated metal3 1.34 um away
+        if {$previous ne ""} {
+            set gap 0.6
+            if {$type eq "cap" || $previous eq "cap"} {set gap 2.0}
+            if {$item_body ne $body} {
+                lappend runs [list $body $start $x $placed]
+                set gap [expr {$gap + 2.4}]
+                set start [expr {$x - 0.6 + ($previous eq "cap" ? 2.0 : 1.2)}]
+                set body $item_body
+                set placed {}
+            }
+            set x [expr {$x - 0.6 + $gap}]
+        }
+
         set ox [expr {$x - $x0}]
-        if {[dict get $info type] eq "res"} {
+        if {$type in {res cap}} {
             set oy [expr {$y + 1.4 - $y0}]
         } else {
             set oy [expr {$y + 0.3 - [dict get $info rail]}]
@@ -576,15 +653,30 @@ proc place_devices {items power y} {
         dict for {pin point} [dict get $info pins] {
             lassign $point px py
             lappend channel_pins [list [dict get $nets $pin] [expr {$ox + $px}] [expr {$oy + $py}] up]
+            set top [expr {max($top, $oy + $py + 0.25)}]
         }
         set top [expr {max($top, $oy + $y1)}]
         lappend placed [list [expr {$ox + $x0}] [expr {$oy + $y0}] [expr {$ox + $x1}] [expr {$oy + $y1}]]
         set x [expr {$x + $x1 - $x0 + 0.6}]
+        set previous $type
     }
-    lappend rails [list $power $y $x]
-    if {$power eq "vdd"} {
-        lassign [extent $placed] nx0 ny0 nx1 ny1
-        rect nwell $nx0 $ny0 $nx1 $ny1
+    lappend runs [list $body $start $x $placed]
+
+    # Rails and wells of the runs: the first run on the row's supply reaches the spine
+    foreach run $runs {
+        lassign $run body start end placed
+        if {$start == 0 && $body eq $power} {
+            lappend rails [list $power $y $end]
+        } else {
+            rect metal1 [expr {$start - 0.2}] $y $end [expr {$y + 0.5}]
+            via1 $start [expr {$y + 0.25}]
+            via2 $start [expr {$y + 0.25}]
+            lappend channel_pins [list $body $start [expr {$y + 0.25}] up]
+        }
+        if {$body ne "vss"} {
+            lassign [extent $placed] nx0 ny0 nx1 ny1
+            rect nwell $nx0 $ny0 $nx1 $ny1
+        }
     }
     return [list $top $channel_pins]
 }

@@ -326,7 +326,7 @@ def test_slice_capacitors_are_read_from_the_netlists():
     geometry = model.slice_capacitors(ROOT)
     assert geometry["d"] == [(5.0, 5.0, 105)]
     assert geometry["b"] == [(5.0, 5.0, 105)]
-    assert geometry["e"] == [(5.0, 5.0, 6), (2.0, 2.0, 2)]
+    assert geometry["e"] == [(5.0, 5.0, 4), (4.6, 4.6, 2)]
     assert geometry["i"] == geometry["e"]
     assert geometry["ch1"] == geometry["ch2"]
     assert set(geometry) == set(model.SLICE_CAPACITORS)

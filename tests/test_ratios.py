@@ -11,17 +11,16 @@ def test_ratios_of_the_slices():
     ratio = ratios.ratios()
     assert ratio["a"] == pytest.approx(1.329, abs=2e-3)
     assert ratio["c"] == pytest.approx(1.453, abs=2e-3)
-    assert ratio["e"] == pytest.approx(0.0590, abs=5e-4)
+    assert ratio["e"] == pytest.approx(0.0531, abs=5e-4)
     assert ratio["i"] == pytest.approx(ratio["e"], rel=1e-9)
 
 
 def test_ideal_poles_at_code_16():
-    # 2.0 puts the poles at fs/4. The 1.91 um trim unit leaves D and B 11.4 fF
-    # (0.2%) smaller at code 16 than the 2 um unit did, so code 16 sits about
-    # 0.2% above fs/4 on ideal capacitors, where the transistors at tt bring it
-    # back towards 2.5 MHz.
+    # 2.0 puts the poles at fs/4. E was lowered from 0.0591 to 0.0531 of D to
+    # centre Q, which brought code 16 from 0.2% above fs/4 to fs/4 on ideal
+    # capacitors.
     ratio = ratios.ratios()
-    assert ratio["a"] * (ratio["c"] + ratio["e"]) == pytest.approx(2.008, abs=2e-3)
+    assert ratio["a"] * (ratio["c"] + ratio["e"]) == pytest.approx(2.000, abs=2e-3)
 
 
 def test_impulse_rings_at_the_pole_pair():

@@ -9,16 +9,18 @@ xvcmi vcmi vcmiq ib3 ib1 clr vdd vss vcmi_ref
 xclk clk p1 p1b p2 p2b p1e p1eb p2e p2eb p1k p1kb p2k p2kb p1c p1cb p2c p2cb p1ce p1ceb p2ce p2ceb vdd vss clkgen
 
 * boosted switch lines, each at about VCM + 0.8 VDD while its phase is high
+* A small line on the 30 um boot capacitor put 2.04 V on its switches at ff, -40 C, 1.98 V, so the
+* lines of the Y-X and Ch plate switches take smaller ones: every line stays within 1.82 V of VCMI there.
 xboostp1 vcm p1h p1 p1b vdd vss clkboost
 xboostp2 vcm p2h p2 p2b vdd vss clkboost
 xboostp1e vcm p1eh p1e p1eb vdd vss clkboost
 xboostp2e vcm p2eh p2e p2eb vdd vss clkboost
-xboostp1c vcm p1ch p1c p1cb vdd vss clkboost
-xboostp2c vcm p2ch p2c p2cb vdd vss clkboost
-xboostp1ce vcm p1ceh p1ce p1ceb vdd vss clkboost
-xboostp2ce vcm p2ceh p2ce p2ceb vdd vss clkboost
-xboostp1k vcm p1kh p1k p1kb vdd vss clkboost
-xboostp2k vcm p2kh p2k p2kb vdd vss clkboost
+xboostp1c vcm p1ch p1c p1cb vdd vss clkboost side=16
+xboostp2c vcm p2ch p2c p2cb vdd vss clkboost side=16
+xboostp1ce vcm p1ceh p1ce p1ceb vdd vss clkboost side=14
+xboostp2ce vcm p2ceh p2ce p2ceb vdd vss clkboost side=14
+xboostp1k vcm p1kh p1k p1kb vdd vss clkboost side=14
+xboostp2k vcm p2kh p2k p2kb vdd vss clkboost side=14
 
 * integrator 1 (V1) and integrator 2 (V2, the output)
 xint1 outp outn v1p v1n vcm vcmi vcmiq ib1 clr trim0 trim1 trim2 trim3 trim4

@@ -216,3 +216,57 @@ gives the failing case, its severity, the fix taken and the test or run that cov
        but move the transistor f0 from the model's, past model_f0's 0.3% (design failure notes).
      - Rows ``q_centred`` (18 to 22), ``trim_step_tight`` (0.22%) and ``f0_held`` (0.3%);
        ``q_centred`` and ``f0_held`` listed in ``signoff/pending``; ``tests/test_trim_weights.py``.
+   * - H1
+     - At ss, 1.62 V a transmission gate at VCM or VCMI has 0.1 to 0.2 V of overdrive, and the held f0 at
+       ss, 85 C moved by 0.62% (schematic int1) and 0.77% (extracted) between the supply ends.
+     - serious
+     - C's and A's sampling switches are bootstrapped nfets (``bootsw``), and every switch at VCM or VCMI
+       is an nfet on one of ten boosted lines (``clkboost``), both slices, int1 drawn again. At ss, 85 C,
+       code 16, the schematic int1 reads +0.083% and +0.060% at 1.62 V and 1.98 V, and the extracted
+       int1 +0.136% and -0.139%: the drawn slice's charge gain still settles more slowly at 1.62 V, with
+       the lines' drive (design failure notes). The bench reads 1.99 to 2.04 V across one device at the
+       1.98 V points, where the limit is 1.98 V.
+     - Rows ``boot_ron``, ``boot_vgs``, ``boot_vgs_high``, ``boot_stress``, ``line_edges_rise``,
+       ``line_edges_fall`` and ``line_stress`` (``benches/bootsw.sp`` at the 12 held points), the planted
+       fault ``boot_charge_wrong_phase``, ``f0_trimmed`` and ``f0_held``; ``boot_stress``,
+       ``line_stress`` and ``f0_held`` listed in ``signoff/pending``.
+   * - H2
+     - Ch's plate switch opened on the Y-X gate's edge.
+     - serious
+     - The clock generator makes p1ce and p2ce, which lead p1c and p2c by 0.52 to 0.98 ns through an RC lag
+       inside the Td loop, and Ch's plate switch runs on their lines.
+     - Rows ``ce_lead``, ``ce_lead_late`` and ``ce_after_k`` at the three corners (``benches/clkgen.sp``);
+       the held points of ss and ff were run once (design failure notes); ``settle_drift``.
+   * - H3
+     - Q was set by settling and injection residues (18.0, 22.3 and 17.9 at tt, ss_cold and ff_hot).
+     - serious
+     - With the constant-drive switches the extracted filter's Q spans 0.64 over the corners at code 16.
+       E and I were lowered to four array units and two 4.6 um units, e = 0.0531, which centres Q near 20.5.
+     - Rows ``q``, ``q_centred`` and ``q_held`` (18 to 22 at the 12 held points, from the trim bench's
+       held runs).
+   * - H4
+     - VCMI is kicked by 24 pF of right plates every period while Ch rests on it.
+     - moderate
+     - Ch's plates rest on vcmiq, a copy of VCMI with its own follower and 8 pF. Its move within a period is
+       still 12 to 25 mV, set by the common-mode steps of X that Ch's own plates carry, not by the right
+       plates (design failure notes).
+     - Row ``vcmiq_move`` (0.2 mV) at the 12 held points, from the trim bench's held runs; listed in
+       ``signoff/pending``.
+   * - H5
+     - The noise figure leaves out the sampled kT/C noise and Ch's share.
+     - moderate
+     - The datasheet says what the .noise figure counts and gives a hand estimate of the sampled terms
+       (about 320 uVrms from the sampling capacitors and up to 1.1 mVrms from Ch).
+     - The datasheet's section Output noise.
+   * - H6
+     - The schematic ringing at tt, 27 C, 1.62 V did not finish within 30 minutes.
+     - minor
+     - Rerun on one thread, it finished in 698 s of CPU with the review's figures, so it was slow, not
+       stalled. With the constant-drive switches the same run takes 175 s.
+     - Design failure notes, section Slow schematic ringing at tt, 27 C.
+   * - H7
+     - The plain decks ran ngspice on two OpenMP threads.
+     - moderate
+     - ``set num_threads=1`` is the first line of every deck's control block; the command benches write
+       it in their ``.spiceinit``.
+     - The README's CPU table from the whole run.

@@ -36,7 +36,7 @@ The filter (`signoff/chibiq.toml`), from the clean-clone run of .ci/run on commi
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| f0_trimmed | -0.5 to 0.5 % | -0.2784 to +0.3367 | -0.5322 to +0.6748 | -0.0373 to +0.1756 | schematic, integ1 extracted | open, missed |
+| f0_trimmed | -0.5 to 0.5 % | -0.2784 to +0.3367 | -0.5322 to +0.6748 | -0.0373 to +0.1756 | schematic, integ1 extracted | missed |
 | f0_untrimmed | -3 to 3 % | -0.0533 | +0.8023 | -0.0974 | schematic, integ1 extracted | met |
 | q | 17 to 23 | 18.003 | 22.273 | 17.923 | schematic, integ1 extracted | met |
 | passband_gain | -1 to 1 dB | +0.0982 |  |  | schematic, integ1 extracted | met |
@@ -57,20 +57,32 @@ The filter (`signoff/chibiq.toml`), from the clean-clone run of .ci/run on commi
 | logic_route | at most 0 | 0 |  |  | configured netlist | met |
 | f0_untrimmed_tt (own) | -1 to 1 % | -0.0533 |  |  | schematic, integ1 extracted | met |
 | q_tt (own) | 17 to 23 | 18.003 |  |  | schematic, integ1 extracted | met |
-| q_centred (own) | 18 to 22 | 18.003 | 22.273 | 17.923 | schematic, integ1 extracted | open, missed |
+| q_centred (own) | 18 to 22 | 18.003 | 22.273 | 17.923 | schematic, integ1 extracted | missed |
 | integrate_margin (own) | at least 1 ns | 1.342 |  |  | schematic, integ1 extracted | met |
 | correct_margin (own) | at least 1 ns | 5.058 |  |  | schematic, integ1 extracted | met |
 | td_drift (own) | -0.5 to 0.5 ns | -0.0325 to +0.5979 | -0.1648 to +0.069 | -0.2424 to +0.3534 | schematic | open, missed |
 | integrate_window (own) | at least 30 ns | 31.34 | 30.871 | 32.567 | schematic | met |
 | correct_window (own) | at least 15 ns | 16.465 | 15.46 | 15.799 | schematic | met |
+| ce_lead (own) | at least 0.5 ns |  |  |  |  | not measured |
+| ce_lead_late (own) | at most 1 ns |  |  |  |  | not measured |
+| ce_after_k (own) | at least 0.3 ns |  |  |  |  | not measured |
 | td_lock (own) | at most 5 | 4.03 | 4.5462 | 4.0231 | schematic | met |
 | tail_margin (own) | at least 0.1 V | 0.17988 | 0.14778 | 0.19696 | schematic, integ1 extracted | met |
 | ycm_step (own) | at most 10 mV | 3.3465 | 6.6869 | 3.8679 | schematic, integ1 extracted | met |
 | tail_margin_held (own) | at least 0.1 V | 0.15468 to 0.2057 | 0.14778 to 0.19609 | 0.1457 to 0.19696 | schematic, integ1 extracted | met |
 | ycm_step_held (own) | at most 10 mV | 1.6918 to 4.0318 | 0.5661 to 6.6869 | 1.994 to 6.2913 | schematic, integ1 extracted | met |
 | f0_held (own) | -0.3 to 0.3 % | -0.2784 to +0.3367 | -0.5322 to +0.6748 | -0.0373 to +0.1756 | schematic, integ1 extracted | open, missed |
-| settle_drift (own) | -0.15 to 0.15 % | -0.0067 to +0.2137 | -0.1989 to +0.2592 | -0.0103 to +0.0184 | schematic, integ1 extracted | open, missed |
+| settle_drift (own) | -0.15 to 0.15 % | -0.0067 to +0.2137 | -0.1989 to +0.2592 | -0.0103 to +0.0184 | schematic, integ1 extracted | missed |
+| q_held (own) | 18 to 22 |  |  |  |  | not measured |
+| vcmiq_move (own) | at most 0.2 mV |  |  |  |  | open, not measured |
 | trim_step_tight (own) | at most 0.22 % | 0.2174 |  |  | schematic, integ1 extracted | met |
+| boot_ron (own) | at most 0.5 ns |  |  |  |  | not measured |
+| boot_vgs (own) | at least 0.85 |  |  |  |  | not measured |
+| boot_vgs_high (own) | at most 1.15 |  |  |  |  | not measured |
+| boot_stress (own) | at most 1.98 V |  |  |  |  | open, not measured |
+| line_edges_rise (own) | at most 1 ns |  |  |  |  | not measured |
+| line_edges_fall (own) | at most 1 ns |  |  |  |  | not measured |
+| line_stress (own) | at most 1.98 V |  |  |  |  | open, not measured |
 | ota_a0 (own) | at least 50 dB | 61.053 | 62.719 | 57.935 | schematic | met |
 | powerup_f0 (own) | -3 to 3 % | -0.2508 | +0.5909 | -0.3811 | schematic, integ1 extracted | met |
 | powerup_code (own) | 0 to 0 | 0 | 0 | 0 | schematic, integ1 extracted | met |

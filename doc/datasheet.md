@@ -21,6 +21,32 @@ and not an RC constant. The 5-bit trim scales the integrating capacitors D and B
 Every capacitor is built from one 5 um x 5 um MIM unit, so the MIM corner moves no ratio. The trim LSB is
 a 1.91 um x 1.91 um unit.
 
+Every switch that moves charge in every period has a gate drive that does not depend on how far its
+terminals sit from the supply. At 1.62 V a transmission gate at mid-supply has only 0.1 to 0.2 V of
+overdrive, and the held f0 followed it. The left-plate sampling switches of C and A are bootstrapped
+nfets (`bootsw`), whose boot capacitor holds about 0.9 VDD between the signal and the gate through the
+whole phase. The switches whose terminals sit at VCM or VCMI are single nfets on boosted clock lines
+(`clkboost`). Each line is lifted by its own boot capacitor to about VCM + 0.8 VDD while its phase is high
+and is pulled to ground otherwise.
+
+| Line | Phase | Switches on it |
+|---|---|---|
+| p1h, p2h | p1, p2 | left plates of C, A and I to VCM, right plates onto Y |
+| p1eh, p2eh | p1e, p2e | right plates of A, I and C to VCMI (bottom-plate sampling) |
+| p1ch, p2ch | p1c, p2c | Y to the OTA input X |
+| p1ceh, p2ceh | p1ce, p2ce | Ch's plate to vcmiq, opened ahead of the Y-X gate |
+| p1kh, p2kh | p1k, p2k | Ch's plate onto Y in the correct window |
+
+Ch's plate opens from its reference on an early copy of the correction complement (p1ce, p2ce), so the
+Y-X gate's channel charge does not reach Ch. That reference is its own quiet copy of VCMI (vcmiq), with
+its own follower and decoupling, because the right plates of C and A reset onto VCMI in every phase. The
+clear, trim, CMFB, hold-load and input switches stay transmission gates.
+
+Note that a line based on VCM rises by a fixed share of VDD. At 1.98 V the devices that hold the whole
+supply overshoot it by 10 to 60 mV on the clock edges (rows `boot_stress` and `line_stress`), and the
+junctions and gate-bulk of each bootstrapped gate stack reach the signal plus 0.9 VDD, as in any
+bootstrapped nfet in a bulk process.
+
 ## Ports
 
 The subcircuit `chibiq` takes its ports in the order of this table.
@@ -52,8 +78,9 @@ VCMI, the phases and the bias are made inside the macro and are not ports.
 
 The filter testbenches drive CLK through 50 ohm with 1 ns edges, INP and INN through 1 kohm each, VCM
 through 100 ohm, and TRIM and CLR through 1 kohm, CLR with a 1 ns edge. Drive the macro from sources no
-weaker than these. VCM feeds the transfer plates of the capacitors and the
-common-mode feedback, so it must stay a low-impedance reference at the clock rate.
+weaker than these. VCM feeds the transfer plates of the capacitors, the common-mode feedback and the
+bottom plates of the boosted lines' boot capacitors, so it must stay a low-impedance reference at the
+clock rate.
 
 The filter samples its input, so a tone at fs - f0 = 7.5 MHz folds onto the passband. Place a
 continuous-time anti-alias filter ahead of CHIBIQ that rejects it.
@@ -63,7 +90,8 @@ continuous-time anti-alias filter ahead of CHIBIQ that rejects it.
 The clock generator makes two non-overlapping phases from CLK. p1 follows CLK high and p2 follows CLK low.
 Early copies p1e and p2e open the VCMI side of the sampling capacitors just before p1 and p2 fall, so
 the samples are taken on the bottom plates. The correction window of each phase begins Td after the
-phase rises and ends with it.
+phase rises and ends with it. Early copies p1ce and p2ce of the correction complements fall 0.5 to 1 ns
+ahead of p1c and p2c, so Ch's plate leaves vcmiq before the Y-X gate opens.
 
 The output is valid at the end of p2. The next stage must sample OUTP and OUTN there. The testbenches
 read them 1 ns before p2 falls. A second CHIBIQ in cascade must run on swapped phases, so that its
@@ -94,7 +122,7 @@ From the clean-clone run of .ci/run on commit 3437f41, 2026-12-25, configuration
 
 | Row | Parameter | Limit | Worst | At | Range | Source | Status |
 |---|---|---|---|---|---|---|---|
-| f0_trimmed | Trimmed f0 error from 2.5 MHz, code chosen at 27 C and 1.8 V, held over supply and temperature | -0.5 to 0.5 % | +0.6748 % | ss_cold, 1.62 V, 85 C | -0.5322 to +0.6748 | schematic, integ1 extracted | open, missed |
+| f0_trimmed | Trimmed f0 error from 2.5 MHz, code chosen at 27 C and 1.8 V, held over supply and temperature | -0.5 to 0.5 % | +0.6748 % | ss_cold, 1.62 V, 85 C | -0.5322 to +0.6748 | schematic, integ1 extracted | missed |
 | f0_untrimmed | Untrimmed f0 error from 2.5 MHz at mid code, inside the trim range | -3 to 3 % | +0.8023 % | ss_cold | -0.0974 to +0.8023 | schematic, integ1 extracted | met |
 | q | Quality factor from the step ringing | 17 to 23 | 22.273 | ss_cold | 17.923 to 22.273 | schematic, integ1 extracted | met |
 | passband_gain | Gain of a 2.5 MHz tone at 0.8 Vpp differential output, mid code | -1 to 1 dB | +0.0982 dB | tt |  | schematic, integ1 extracted | met |
@@ -122,20 +150,32 @@ From the clean-clone run of .ci/run on commit 3437f41, 2026-12-25, configuration
 |---|---|---|---|---|---|---|---|
 | f0_untrimmed_tt | Untrimmed f0 error from 2.5 MHz at code 16, at tt | -1 to 1 % | -0.0533 % | tt |  | schematic, integ1 extracted | met |
 | q_tt | Quality factor from the step ringing, at tt | 17 to 23 | 18.003 | tt |  | schematic, integ1 extracted | met |
-| q_centred | Quality factor from the step ringing, one inside each end of the locked row, kept for drawing int2 | 18 to 22 | 22.273 | ss_cold | 17.923 to 22.273 | schematic, integ1 extracted | open, missed |
+| q_centred | Quality factor from the step ringing, one inside each end of the locked row, kept for drawing int2 | 18 to 22 | 22.273 | ss_cold | 17.923 to 22.273 | schematic, integ1 extracted | missed |
 | integrate_margin | Spare time of the integrate part after settling within 1 mV, full-swing tone, worst integrator | at least 1 ns | 1.342 ns | tt |  | schematic, integ1 extracted | met |
 | correct_margin | Spare time of the correct part after settling within 1 mV, full-swing tone, worst integrator | at least 1 ns | 5.058 ns | tt |  | schematic, integ1 extracted | met |
 | td_drift | Correction delay at a held point less its value at 27 C and 1.8 V, same process | -0.5 to 0.5 ns | +0.5979 ns | tt, 1.62 V, -40 C | -0.2424 to +0.5979 | schematic | open, missed |
 | integrate_window | Integrate part, p rise to pc fall, worse phase: 29 ns of slewing and settling at ss with the MIM high, and 1 ns to spare | at least 30 ns | 30.871 ns | ss_cold | 30.871 to 32.567 | schematic | met |
 | correct_window | Correct part, pk rise to pk fall, worse phase: 14 ns, three time constants at ss with the MIM high, and 1 ns to spare | at least 15 ns | 15.46 ns | ss_cold | 15.46 to 16.465 | schematic | met |
+| ce_lead | Lead of the fall of p1ce and p2ce over p1c and p2c, earlier phase | at least 0.5 ns |  |  |  |  | not measured |
+| ce_lead_late | Lead of the fall of p1ce and p2ce over p1c and p2c, later phase | at most 1 ns |  |  |  |  | not measured |
+| ce_after_k | Rise of p1ce and p2ce after the fall of p1k and p2k, so Ch's plate never joins VCMI to Y | at least 0.3 ns |  |  |  |  | not measured |
 | td_lock | CLK periods from the first clock edge until Td is within 0.5 ns of its final value | at most 5 | 4.5462 | ss_cold | 4.0231 to 4.5462 | schematic | met |
 | tail_margin | Input pair tail Vds less Vdsat, worse OTA, at the release of CLR and one period later | at least 0.1 V | 0.14778 V | ss_cold | 0.14778 to 0.19696 | schematic, integ1 extracted | met |
 | ycm_step | Move of either slice's summing-node common mode in the first period after the release of CLR | at most 10 mV | 6.6869 mV | ss_cold | 3.3465 to 6.6869 | schematic, integ1 extracted | met |
 | tail_margin_held | tail_margin at the held points of f0_trimmed | at least 0.1 V | 0.1457 V | ff_hot, 1.98 V, -40 C | 0.1457 to 0.2057 | schematic, integ1 extracted | met |
 | ycm_step_held | ycm_step at the held points of f0_trimmed | at most 10 mV | 6.6869 mV | ss_cold, 1.62 V, -40 C | 0.5661 to 6.6869 | schematic, integ1 extracted | met |
 | f0_held | f0_trimmed within 0.3%, at the same points | -0.3 to 0.3 % | +0.6748 % | ss_cold, 1.62 V, 85 C | -0.5322 to +0.6748 | schematic, integ1 extracted | open, missed |
-| settle_drift | Int2's OTA input at the end of the correct window per output step, held point less the trim point | -0.15 to 0.15 % | +0.2592 % | ss_cold, 1.62 V, 85 C | -0.1989 to +0.2592 | schematic, integ1 extracted | open, missed |
+| settle_drift | Int2's OTA input at the end of the correct window per output step, held point less the trim point | -0.15 to 0.15 % | +0.2592 % | ss_cold, 1.62 V, 85 C | -0.1989 to +0.2592 | schematic, integ1 extracted | missed |
+| q_held | Quality factor of the held run at the trimmed code, at the held points of f0_trimmed | 18 to 22 |  |  |  |  | not measured |
+| vcmiq_move | Largest peak-to-peak move of Ch's reference vcmiq within one period of the held run | at most 0.2 mV |  |  |  |  | open, not measured |
 | trim_step_tight | Largest f0 step between adjacent codes, against a binary step of 0.197% at code 16 | at most 0.22 % | 0.2174 % | tt |  | schematic, integ1 extracted | met |
+| boot_ron | R_on C of C's sampling branch, bootstrapped switch and the 80 um nfet to VCMI into 8.3 pF, worst signal level | at most 0.5 ns |  |  |  |  | not measured |
+| boot_vgs | Bootstrapped switch's lowest gate-source voltage over the signal range, as a fraction of VDD | at least 0.85 |  |  |  |  | not measured |
+| boot_vgs_high | Bootstrapped switch's highest gate-source voltage over the signal range, as a fraction of VDD | at most 1.15 |  |  |  |  | not measured |
+| boot_stress | Largest gate-source, gate-drain or drain-source voltage of any device of the bootstrapped switch, edges included | at most 1.98 V |  |  |  |  | open, not measured |
+| line_edges_rise | 10-90 rise of the most loaded boosted line | at most 1 ns |  |  |  |  | not measured |
+| line_edges_fall | 10-90 fall of the most loaded boosted line | at most 1 ns |  |  |  |  | not measured |
+| line_stress | Largest gate-source, gate-drain or drain-source voltage of the line's devices and of a switch at VCMI on it | at most 1.98 V |  |  |  |  | open, not measured |
 | ota_a0 | OTA DC gain with its CMFB, inputs at VCMI and outputs at VCM | at least 50 dB | 57.935 dB | ff_hot | 57.935 to 62.719 | schematic | met |
 | powerup_f0 | Ringing f0 error from 2.5 MHz after a supply ramp, reset and clear by the routed logic, code 15 from TRIM_IN | -3 to 3 % | +0.5909 % | ss_cold | -0.3811 to +0.5909 | schematic, integ1 extracted | met |
 | powerup_code | Code at the filter's TRIM pins during the ringing less the code on TRIM_IN | 0 to 0 | 0 | ff_hot |  | schematic, integ1 extracted | met |
@@ -187,9 +227,31 @@ the clean-clone run of 3437f41:
 ngspice has no periodic noise analysis, and its devices are silent in a transient run, so the noise row is
 an estimate. The noise bench freezes the phases at the end of each integrator's own phase and integrates
 that integrator's output noise in .noise from 1 kHz to 10 GHz. It then takes each figure as a white
-sequence into that integrator and shapes it by the filter loop. The kT/C noise of the capacitors, mostly C
-and A, is estimated at about 340 uVrms at the output (CHIBIQ architecture, Budgets), so the stretch limit
-of 300 uVrms is not expected to be met at this power.
+sequence into that integrator and shapes it by the filter loop. The figure therefore counts the
+continuous-time noise of each OTA, its bias and the closed switches as they stand at that instant. It
+leaves out every sampled term: the kT/C noise that each switch leaves on a capacitor when it opens, folded
+by the clock, and the noise that Ch stores at the end of each integrate part and moves onto Y in the
+correct part.
+
+A hand estimate of the sampled terms at 27 C, with the ratios at code 16 (D = B = 5.70 pF, a = 1.329,
+c = 1.453, i = 0.059) and the loop's noise gains of 11.7 into V1 and 13.3 into V2 (the sum of squares of
+the output's response to a unit step of charge in `chibiq/ratios.py`), is given below. Each sampling
+capacitor leaves kT/C on each side in both of its phases, so a differential charge of variance 4 kT C_s
+enters its integrator every period. Ch leaves kT/Ch on each side when its plate opens, and Y carries it
+onto the integrating capacitor with the gain (C_s + D + Ch) / D of about 2.5.
+
+| Source | Per period into | rms per period | At the output |
+|---|---|---|---|
+| A and I | V2 | 64 uV | 232 uVrms |
+| C | V1 | 65 uV | 222 uVrms |
+| Ch of int1 | V1 | 224 uV | 765 uVrms |
+| Ch of int2 | V2 | 218 uV | 796 uVrms |
+| Sum of the sampled terms | | | about 1.15 mVrms |
+
+The terms of the sampling capacitors alone come to about 320 uVrms, close to the 340 uVrms of the
+architecture's budget. The Ch terms are an upper estimate, because the OTA loop sets part of the
+bandwidth in which Ch's noise is sampled. The stretch limit of 300 uVrms is therefore not met, and a
+transient noise run with seeded sources, outside CI, would be needed to replace the hand estimate.
 
 ## Trim procedure
 

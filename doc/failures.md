@@ -789,3 +789,101 @@ then reads model 2.494667 MHz against 2.498667 MHz, -0.1601%, and HD3 -66.34 dBc
 of CPU with the two slice runs. Before the change, the same scale computed by hand from that pair of
 slice runs (0.99333) gave -0.127% from the model's own testbench, and the geometric C with the extracted
 int1's charge gain alone (no schematic run) -0.255%.
+
+## Constant-gate-drive switches: first cut
+
+The first circuit with bootstrapped sampling switches and nfets on boosted lines (sizes as sketched, a
+40 um nfet to VCMI on each right plate, Ch's plate line a two-inverter copy of p1c and p2c, and vcmiq tied
+to VCMI) was run on the schematic slice with `signoff sim signoff/chibiq.toml ringing --corner ss_cold --at
+vdd=1.62,1.98 --at temp=85 --schematic` in a scratch copy. f0 at code 16 read +0.443% at 1.62 V and +0.492%
+at 1.98 V, a spread of -0.05% against 0.62% with transmission gates, and one run took about 130 s of CPU
+against about 700 s for the old schematic. Q fell to 17.87 and 16.88, and to 17.03, 18.37 and 15.74 at tt,
+ss_cold and ff_hot.
+
+Three faults were found in that cut:
+
+- The bootstrapped switch's gate pull-down held 1.92 to 1.94 V across its cascode at 1.62 V, and the
+  pull-up of xtg's gate went above VDD because z follows the bottom plate below ground at the start of the
+  boost phase. A pfet (xmid) now lifts the cascode's source in the boost phase, a cascode pfet (xzc) sits
+  under xzup, and 80 fF (xcbot) holds the bottom plate against the kick of xtg's gate.
+- R_on C of C's sampling branch was 0.63 ns at ss, 1.62 V, 85 C, where the budget is 0.5 ns. The 40 um nfet
+  to VCMI took 44 ohm of the 76 ohm. It is now 80 um, and the bootstrapped switch 50 um, which gives
+  0.40 ns there (`signoff sim signoff/chibiq.toml bootsw`). The same change raised Q at ff_hot on the
+  schematic from 15.74 to 16.99 (a wider Y-X gate, 40 um, moved it by 0.01).
+- Ch's plate opened 0.11 ns after the Y-X gate in the filter, the reverse of the order it needs. The clock
+  generator now makes p1ce and p2ce, whose fall leads p1c and p2c by 0.52 to 0.98 ns.
+
+## Q of the constant-drive filter centred with E
+
+With the clock generator's early lines and vcmiq, the filter with the extracted int1 read Q 18.58, 18.73
+and 18.09 at tt, ss_cold and ff_hot, and the schematic 18.22, 18.78 and 16.98 (`signoff sim
+signoff/chibiq.toml ringing --corner tt,ss_cold,ff_hot`, with and without `--schematic`). The spread
+over the corners is 0.64 on the extracted slice, against 4.3 with transmission gates. E was first cut to
+five array units and four 2 um units, but an odd count puts a second split pair on one side of the array,
+and `make layout` then stopped on an empty slot. E (and I with it, so that the peak gain stays at 0 dB) is
+now four array units and two 4.6 um units in the slot that the 2 um units took, e = 0.0531. The extracted
+filter reads Q 20.68, 20.88 and 20.01 and f0 -0.28%, -0.02% and -0.21% at code 16, and
+`signoff run signoff/integ1.toml` passes with c_gain 1.4472 at tt.
+
+## Held f0 at ss, 85 C on the extracted slice
+
+At ss, 85 C, code 16 the extracted filter reads f0 +0.136% at 1.62 V and -0.139% at 1.98 V, a spread of
+0.275%, while the schematic slice reads +0.083% and +0.060% (`signoff sim signoff/chibiq.toml ringing
+--corner ss_cold --at vdd=1.62,1.98 --at temp=85`, with and without `--schematic`). The trim bench's held
+point at ss, 1.62 V, 85 C reads +0.348% with code 17, past f0_held's 0.3%, and the other held points of ss
+and tt lie within -0.12% and +0.18%.
+
+The slice bench on the extracted slice at ss, 85 C reads c_gain 1.4501 at 1.62 V and 1.4472 at 1.98 V
+(schematic 1.4511 and 1.4506). Runs in scratch copies, each once:
+
+| Change to the extracted slice bench at ss, 85 C | c_gain at 1.62 V | c_gain at 1.98 V |
+|---|---|---|
+| none | 1.4501 | 1.4472 |
+| couplings between the boosted lines and the summing nodes, OTA inputs and outputs taken out | 1.4501 | 1.4479 |
+| the same, with a 120 ns clock | 1.4458 | 1.4458 |
+| the same, 100 ns clock, every boot capacitor of the lines 45 um instead of 30 um | 1.4485 | 1.4481 |
+
+So the supply dependence is settling that a longer phase finishes, and it follows the boosted lines' drive
+at 1.62 V. The couplings only add a constant step per period (the up and down slopes differ by 2.4 mV).
+Larger line boot capacitors take the spread from 0.15% to 0.03% of charge gain, but raise the largest
+line device voltage at ss, 1.98 V, -40 C from 2.04 V to 2.14 V (`signoff sim signoff/chibiq.toml bootsw`),
+because a line based on VCM rises by a fixed share of VDD. The lines stay at 30 um. A line whose high level
+is held at VCMI plus a fixed voltage, rather than VCM plus a share of VDD, would give the drive at 1.62 V
+without the stress at 1.98 V.
+
+## Device voltages above 1.98 V at the 1.98 V points
+
+At the held points with VDD = 1.98 V the bench reads 1.99 to 2.01 V for the bootstrapped switch and 1.99 to
+2.04 V for the most loaded boosted line, across gate-source, gate-drain or drain-source of one device. The
+devices that hold the whole supply (the pull-downs, xtg, xzup) overshoot it by 10 to 15 mV on the clock
+edges, and the line's boot capacitor top stands about 55 mV above VDD at the start of the charge phase.
+The junctions and gate-bulk of the gate stack reach V_in + 0.9 VDD (up to 3.1 V), as in any bootstrapped
+nfet in a bulk process, and are printed apart. boot_stress and line_stress stay open.
+
+## vcmiq moved by Ch's plates
+
+vcmiq was sized for the charge that Ch's plates bring back from Y, 2.3 fC for a 1 mV step, against 8 pF.
+The held runs of the trim bench read its move within a period as 11.9 to 24.7 mV at the held points of
+ss and tt. The plates rest on vcmiq through the integrate part and the hold, and the other plate is on the
+OTA input X, so every common-mode step of X at a phase edge moves 2 x 1.17 pF of plate against 8 pF of
+decoupling, and the plate switches' own gate feedthrough adds about 2 mV. The move repeats in every period
+and is common to both sides. vcmiq_move stays open.
+
+## Slow schematic ringing at tt, 27 C
+
+The ringing of the schematic filter with transmission gates at tt, 27 C, 1.62 V, which had not finished
+within 30 minutes on a loaded machine, was rerun from a clone of bab6a7f with one ngspice thread
+(`signoff sim signoff/chibiq.toml ringing --corner tt --at vdd=1.62 --at temp=27 --schematic`). It finished
+in 712 s wall and 698 s of CPU, with f0 +0.1454% and Q 18.55 as the review read, so it was slow, not stalled,
+and two threads on a busy machine made it slower. The schematic with the constant-drive switches takes
+175 s of CPU for the same run (f0 +0.452%, Q 17.69 before E was centred). The cause of the old run's cost
+was not traced further.
+
+## Small boosted lines too high
+
+Every line first had the same 30 um boot capacitor. A scratch copy of the ringing bench that printed each
+line's highest level over VCMI at ff, -40 C, 1.98 V read 1.72 to 1.81 V for the lines of the 40 and 80 um
+switches, but 1.98 to 2.04 V for those of the Y-X and Ch plate switches, whose gates are a fraction of the
+load. Those lines now take 16 um (p1ch, p2ch) and 14 um (p1ceh, p2ceh, p1kh, p2kh) boot capacitors, and
+read 1.43 to 1.64 V there. Q and f0 of the extracted filter at the three corners moved by at most 0.06 and
+0.02%.

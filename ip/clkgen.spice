@@ -30,12 +30,12 @@ xcap slow vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF unit
 xsense slow out vdd vss clkgen_inv wn=0.42 wp=1 $ minimum load on the RC node
 .ends clkgen_rcdelay
 
-* lag for the correction window: strong inverter, n-diffusion resistor, one MIM unit, inverter
-* The resistor is n-diffusion rather than poly because its tempco of +0.14 %/K shortens the lag
-* at -40 C, where the gates are slowest. A poly lag spread 2.3 to 1 from ff_hot to ss_cold.
-.subckt clkgen_lag in out vdd vss length=39.5
+* lag for the correction window: strong inverter, res_high_po, one MIM unit, inverter
+* An n-diffusion resistor, whose tempco shortens the lag at -40 C, held the lead within 0.52 to
+* 0.98 ns, but its junction diode stopped one trim range run at its first time point.
+.subckt clkgen_lag in out vdd vss length=22.4
 xdrive in mid vdd vss clkgen_inv wn=1.5 wp=1 $ strong pull-down, so the resistor and not the gate sets the timed edge
-xres mid slow vss sky130_fd_pr__res_generic_nd w=0.42 l={length} $ 120 ohm/sq, about 11 kohm at the default length
+xres mid slow vss sky130_fd_pr__res_high_po w=0.69 l={length} $ about 11 kohm at the default length
 xcap slow vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF unit
 xsense slow out vdd vss clkgen_inv wn=0.42 wp=1 $ minimum load on the RC node
 .ends clkgen_lag
@@ -57,7 +57,7 @@ xoddp odd drive_odd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=4 mult=4 ad=1.4
 * It copies the gates from the sense inverter to the correction window, with
 * the output pair scaled to a fourteenth of its width and load.
 .subckt clkgen_replica in out vdd vss
-xlag in lag vdd vss clkgen_lag length=63.5 $ 20/13 of the phase's xlag, so Td keeps its place
+xlag in lag vdd vss clkgen_lag length=36.0 $ 20/13 of the phase's xlag, so Td keeps its place
 xlagnand lag vdd lag_b vdd vss clkgen_nand2 wn=0.42 wp=1 $ copies xlatenand
 xlaginv lag_b lagged vdd vss clkgen_inv wn=0.42 wp=1 $ copies xlateinv
 xtrip lagged vdd trip_b vdd vss clkgen_nand2 wn=0.42 wp=0.42 $ copies xtrip
@@ -149,7 +149,7 @@ xpc cdrive pc pcb vdd vss clkgen_pair
 * The lag sits inside the loop that sets Td, and the replica carries 20/13 of it, so pk and pc
 * keep their times and the window itself comes earlier by the lag. Only the rising edge of the
 * window is held back, because the rise of pc waits for pk to fall anyway.
-xlag window late vdd vss clkgen_lag length=39.5 $ lead of 0.52 ns at ff, 1.98 V, -40 C and 0.97 ns at ss_cold
+xlag window late vdd vss clkgen_lag length=22.4 $ lead of 0.43 ns at ff_hot and 0.99 ns at ss_cold
 xlatenand window late window_late_b vdd vss clkgen_nand2 wn=0.42 wp=1 $ minimum
 xlateinv window_late_b window_late vdd vss clkgen_inv wn=0.42 wp=1 $ minimum, like xwindown
 

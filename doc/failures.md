@@ -887,3 +887,33 @@ switches, but 1.98 to 2.04 V for those of the Y-X and Ch plate switches, whose g
 load. Those lines now take 16 um (p1ch, p2ch) and 14 um (p1ceh, p2ceh, p1kh, p2kh) boot capacitors, and
 read 1.43 to 1.64 V there. Q and f0 of the extracted filter at the three corners moved by at most 0.06 and
 0.02%.
+
+## Trim range run stopped by the n-diffusion lag
+
+In the clean-clone run of 34b6693 one of the 32 trim range runs (code 11, reltol 5e-5) stopped at its
+first time point with "Timestep too small ... trouble with" the junction diode of the n-diffusion resistor
+in the replica's lag of the clock generator, so trim_range_low, trim_range_high, trim_step and
+trim_step_tight gave no value and the run failed. The lag resistors are now res_high_po, already used
+elsewhere in the clock generator. Poly shortens the lag less at -40 C, so the lead of p1ce and p2ce over p1c
+and p2c spreads from 0.43 ns at ff_hot to 0.998 ns at ss_cold (`signoff sim signoff/chibiq.toml clkgen`,
+against 0.52 to 0.98 ns with n-diffusion), and ce_lead (0.5 ns) stays open. A lag that follows the gates
+over the corners, such as a starved inverter on the ramp's bias, is the next attempt.
+
+## Summing-node step at the release with nfet-only switches
+
+The release bench of the clean-clone run of 34b6693 reads ycm_step 11.80 mV at ss_cold, against its 10 mV
+and 6.69 mV with transmission gates, and 5.88 and 7.74 mV at ff_hot and tt. The held points other than ss,
+1.62 V, -40 C stay within 10 mV. The nfet-only switches on the summing nodes (the right-plate transfer,
+Y-X and Ch plate switches) inject their channel charge with no pfet to cancel it, which moves the common
+mode at which the summing nodes settle after the clear. The cause was not traced further, and ycm_step
+and ycm_step_held stand in `signoff/pending` as a regression of this change.
+
+## CPU of the sign-off with the constant-drive switches
+
+The clean-clone run of 34b6693 took 5688 s wall and 525 CPU minutes in the filter's sign-off, against 4792
+s and 458 with transmission gates, although every plain deck now runs on one thread. The trim (6215 s
+against 4307 s), the offset (5826 s against 4398 s) and the power-up (3243 s against 2533 s) grew, and the
+trim range, with one run missing, stayed near 10,500 s. A single ringing run of the schematic filter on an
+idle machine took about 130 s of CPU, against about 700 s with transmission gates, so the filter with the
+extracted slice and eight runs at a time costs far more per run than that. Where the time steps go was not
+traced.

@@ -10,8 +10,9 @@ from chibiq.sim import SimError, measure_f0  # noqa: E402
 
 WORKERS = 8
 
-# The largest step stands within 0.004% of its limit, about what 1e-4 moves a single f0.
-OPTIONS = "reltol=5e-5"
+# The runs take the sign-off's reltol of 1e-4. At 5e-5 the transient operating point of the filter
+# with the boosted lines failed at some codes (one of 32 in a whole run, four of twelve in a single one).
+OPTIONS = None
 
 
 def main():

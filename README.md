@@ -165,7 +165,7 @@ capacitance only, and `layout/merge_parallel.py` merges its parallel fingers and
 generator, the bias and the VCMI reference are simulated from their schematics, and Source reads
 "schematic, integ1 extracted" for the rows whose benches hold that mix. The loop and noise benches open
 the OTA loop inside both slices, so these two keep the schematic int1. Every simulation runs at reltol =
-1e-4 with the KLU solver, and the trim range and the tone at 5e-5, because the extracted slice at 2e-4
+1e-4 with the KLU solver, and the tone at 5e-5, because the extracted slice at 2e-4
 moved f0 by 0.16% and Q by 1.3 from a 1e-5 run, while 1e-4 stays within 0.005% and 0.012 of 5e-5 at the
 three corners (design failure notes). Single ringing runs at code 16 of the schematic and the extracted
 int1 (`signoff sim signoff/chibiq.toml ringing --corner tt,ss_cold,ff_hot`, and the same with

@@ -899,6 +899,14 @@ and p2c spreads from 0.43 ns at ff_hot to 0.998 ns at ss_cold (`signoff sim sign
 against 0.52 to 0.98 ns with n-diffusion), and ce_lead (0.5 ns) stays open. A lag that follows the gates
 over the corners, such as a starved inverter on the ramp's bias, is the next attempt.
 
+The lag was not the whole cause. The trim range bench at tt with the poly lag (`signoff sim
+signoff/chibiq.toml trimrange --corner tt`) stopped again, at codes 3, 4, 5 and 8, on a node of the replica's
+driver. Each deck's operating point was tried once in a 5 ns copy: more source steps (itl6 = 200) or DC
+iterations (itl1 = 1000) helped some codes and not others, while every one of them converged at the
+sign-off's reltol of 1e-4. The trim range now runs at 1e-4 like the trim and ringing benches, whose 21 and 3
+runs converged at every point in the whole run. An earlier comparison found that 1e-4 moves a step of the
+trim range by up to 0.005%.
+
 ## Summing-node step at the release with nfet-only switches
 
 The release bench of the clean-clone run of 34b6693 reads ycm_step 11.80 mV at ss_cold, against its 10 mV

@@ -80,7 +80,7 @@ which failed on the trim range rows and ycm_step:
 | settle_drift (own) | -0.15 to 0.15 % | -0.0098 to +0.0163 | -0.0128 to +0.0276 | -0.0116 to +0.0182 | schematic, integ1 extracted | met |
 | q_held (own) | 18 to 22 | 20.296 to 20.833 | 20.553 to 20.897 | 19.935 to 20.681 | schematic, integ1 extracted | met |
 | vcmiq_move (own) | at most 0.2 mV | 10.944 to 22.294 | 10.041 to 22.582 | 11.979 to 23.382 | schematic, integ1 extracted | open, missed |
-| trim_step_tight (own) | at most 0.22 % |  |  |  |  | not measured |
+| trim_step_tight (own) | at most 0.22 % |  |  |  |  | open, not measured |
 | boot_ron (own) | at most 0.5 ns | 0.17714 to 0.36176 | 0.19206 to 0.40203 | 0.16305 to 0.32547 | schematic | met |
 | boot_vgs (own) | at least 0.85 | 0.89173 to 0.89773 | 0.90319 to 0.9082 | 0.87789 to 0.88478 | schematic | met |
 | boot_vgs_high (own) | at most 1.15 | 0.89857 to 0.90758 | 0.90958 to 0.91712 | 0.8855 to 0.8964 | schematic | met |

@@ -170,7 +170,7 @@ and ycm_step, configuration `signoff/chibiq.toml`.
 | settle_drift | Int2's OTA input at the end of the correct window per output step, held point less the trim point | -0.15 to 0.15 % | +0.0276 % | ss_cold, 1.62 V, 85 C | -0.0128 to +0.0276 | schematic, integ1 extracted | met |
 | q_held | Quality factor of the held run at the trimmed code, at the held points of f0_trimmed | 18 to 22 | 20.897 | ss_cold, 1.62 V, -40 C | 19.935 to 20.897 | schematic, integ1 extracted | met |
 | vcmiq_move | Largest peak-to-peak move of Ch's reference vcmiq within one period of the held run | at most 0.2 mV | 23.382 mV | ff_hot, 1.98 V, 85 C | 10.041 to 23.382 | schematic, integ1 extracted | open, missed |
-| trim_step_tight | Largest f0 step between adjacent codes, against a binary step of 0.197% at code 16 | at most 0.22 % |  |  |  |  | not measured |
+| trim_step_tight | Largest f0 step between adjacent codes, against a binary step of 0.197% at code 16 | at most 0.22 % |  |  |  |  | open, not measured |
 | boot_ron | R_on C of C's sampling branch, bootstrapped switch and the 80 um nfet to VCMI into 8.3 pF, worst signal level | at most 0.5 ns | 0.40203 ns | ss_cold, 1.62 V, 85 C | 0.16305 to 0.40203 | schematic | met |
 | boot_vgs | Bootstrapped switch's lowest gate-source voltage over the signal range, as a fraction of VDD | at least 0.85 | 0.87789 | ff_hot, 1.98 V, -40 C | 0.87789 to 0.9082 | schematic | met |
 | boot_vgs_high | Bootstrapped switch's highest gate-source voltage over the signal range, as a fraction of VDD | at most 1.15 | 0.91712 | ss_cold, 1.62 V, 85 C | 0.8855 to 0.91712 | schematic | met |

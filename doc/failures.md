@@ -925,3 +925,11 @@ trim range, with one run missing, stayed near 10,500 s. A single ringing run of 
 idle machine took about 130 s of CPU, against about 700 s with transmission gates, so the filter with the
 extracted slice and eight runs at a time costs far more per run than that. Where the time steps go was not
 traced.
+
+## Trim step at code 8 with the constant-drive switches
+
+The single trim range run at tt after the move to reltol 1e-4 read a step of 0.2373% from code 7 to code 8,
+where bits 0 to 2 clear as bit 3 sets, against trim_step_tight's 0.22% and the locked trim_step's 0.25%;
+the other steps read so far lie within 0.181% to 0.196%. The whole run of 3437f41 read 0.2174% at 5e-5
+with transmission gates, and 1e-4 moves a step by up to 0.005%, so most of the rise comes with the new
+switches. Its cause was not traced, and trim_step_tight stands in `signoff/pending`.

@@ -4,7 +4,11 @@
 vdd vdd 0 {vdd}
 vcmsrc vcmsrc 0 {vdd/2}
 rcm vcmsrc vcm 100
-vclksrc clksrc 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+* The clock stands high at the operating point and first falls at 50 ns: the same edges as a
+* 0-to-VDD pulse that rises at 0, less that first rise. Started low, the operating point with the
+* boosted lines' floating boot capacitors fell back to ngspice's transient operating point at some
+* codes and did not end at one (design failure notes).
+vclksrc clksrc 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
 rclk clksrc clk 50
 
 * clear for the first microsecond

@@ -933,3 +933,19 @@ where bits 0 to 2 clear as bit 3 sets, against trim_step_tight's 0.22% and the l
 the other steps read so far lie within 0.181% to 0.196%. The whole run of 3437f41 read 0.2174% at 5e-5
 with transmission gates, and 1e-4 moves a step by up to 0.005%, so most of the rise comes with the new
 switches. Its cause was not traced, and trim_step_tight stands in `signoff/pending`.
+
+## Filter operating point that never ended
+
+The submission of 704581d failed its CI after 5972 s in the filter's sign-off. In the single trim range run
+at tt on that tree, code 3 never finished: ngspice's Newton, gmin and source stepping all failed on the
+operating point, and its transient operating point ran on without end (600 s of CPU on 5 ns of record in a
+copy, stopped there by hand). The boosted lines and bootstrapped switches in their boost phase leave each boot
+capacitor's top on gates and off pfets only, so at the operating point that node hangs on leakage. With the
+bench clock low at the operating point, the p2 lines stood in that state; codes 4 and 5 also fell back to the
+transient operating point, and 56 of 60 runs of codes 3, 4, 5 and 8 at five corners and points needed gmin or
+source stepping. The bench clock now stands high at the operating point and first falls at 50 ns, the same
+edges without the first rise at 0. In the same 60 runs every operating point then ended by gmin or source
+stepping, in 4 to 12 s of CPU against 7 to 18 s. At tt, code 4 reads 2.434567 MHz against 2.434524 MHz and
+code 16 2.492937 MHz against 2.49291 MHz in the trim range run (both within the 0.003% of numerical noise
+between runs), and code 3, which never finished, reads 2.429933 MHz. `.option rshunt=1e10` also ended every
+operating point, but adds a resistor to every node of the circuit, and was not kept.

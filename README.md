@@ -183,13 +183,14 @@ At ss, 85 C the extracted filter reads +0.150% at 1.62 V and -0.133% at 1.98 V, 
 and +0.060% (design failure notes).
 
 The block benches were run at the crossing corners by `make crossings` (table in the datasheet) on the
-circuit with transmission gates. They were not run again with the constant-drive switches, and the
-bootstrapped switch's bench is now part of that target.
+tree of commit 6be6f5f, with the constant-drive switches; the figures outside the project's rows there
+are listed in `signoff/pending`.
 
-The transient benches start from ngspice's transient operating point, because the switched-capacitor
-summing nodes have no DC path. CLR is held for the first 0.5 us so that every integrator starts from a
-cleared state. The power-up bench instead ramps the supply and lets the routed control logic reset and
-clear the filter.
+The transient benches start from ngspice's operating point, which the switched-capacitor summing nodes
+and the boot capacitors in their boost phase leave without a DC path, so that it takes gmin or source
+stepping. The bench clock stands high at the operating point and first falls at 50 ns (design failure
+notes). CLR is held for the first 0.5 us so that every integrator starts from a cleared state. The
+power-up bench instead ramps the supply and lets the routed control logic reset and clear the filter.
 
 ## Commands
 

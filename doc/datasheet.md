@@ -275,23 +275,29 @@ growing or non-oscillating record, and an unparsable file are errors.
 
 ## Crossing corners
 
-The block benches were also run at the crossing corners by `make crossings` on the tree of commit 56c7f00,
-before the constant-drive switches, which have not been run there yet,
-with `benches/crossings.toml` at the sign-off tolerance (ss at 1.62 V and -40 C with res and cap high and
+The block benches were run at the crossing corners by `make crossings` on the tree of commit 6be6f5f,
+with the constant-drive switches and the clock started high at the operating point, using
+`benches/crossings.toml` at the sign-off tolerance (ss at 1.62 V and -40 C with res and cap high and
 with res and cap low, ff at 1.62 V and 85 C, ff at 1.98 V and 85 C with res and cap high). The release
-bench there holds the schematic int1 slice. Every block worked at each of them, and the summing-node step
-after the release of CLR stays within the 10 mV of the project's row ycm_step at all four, since VCMI
-recovers on a pull-up that CLR adds (18.7 mV at ff with res and cap high before, with the extracted int1;
-design failure notes).
+bench there holds the extracted int1 slice, as the filter's sign-off does. Every block worked at each of
+them. Three figures stand outside the project's rows, each listed in `signoff/pending`: the summing-node
+step after the release of CLR reads 12.9 mV at ss_cold (ycm_step, 10 mV; ss_cold is also a sign-off
+corner), the lead of the early correction complements 0.448 ns at ff, 1.62 V, 85 C (ce_lead, 0.5 ns), and
+the largest voltage across a device of the bootstrapped switch and of the boosted line 1.992 V at ff with
+res and cap high (boot_stress and line_stress, 1.98 V). The boosted line's xmid was 1 um wide in this run;
+it is 4 um since, which the crossing corners have not run.
 
 | Block figure | ss_cold | ff, 1.62 V, 85 C | ss, res and cap low | ff, res and cap high |
 |---|---|---|---|---|
-| Td / correct window (ns) | 31.96 / 15.45 | 32.55 / 16.00 | 31.92 / 15.76 | 31.46 / 17.16 |
+| Td / correct window (ns) | 32.16 / 15.24 | 32.60 / 15.94 | 32.12 / 15.55 | 31.51 / 17.10 |
+| Lead of p1ce, p2ce over p1c, p2c (ns) | 0.997 | 0.448 | 0.632 | 0.710 |
 | OTA A0 (dB) / phase margin (deg) | 62.7 / 76.1 | 55.8 / 77.7 | 60.1 / 73.2 | 59.2 / 80.8 |
-| CM loop phase margin (deg) | 78.8 | 78.2 | 75.8 | 82.2 |
+| CM loop phase margin (deg) | 78.8 | 78.2 | 90.7 | 82.2 |
 | Bias output (uA) / start-up (us) | 14.3 / 0 | 25.4 / 0 | 19.4 / 0 | 19.9 / 0 |
-| Tail margin at the release of CLR (V) | 0.148 | 0.170 | 0.152 | 0.187 |
-| Summing-node step after the release of CLR (mV) | 6.7 | 6.3 | 2.0 | 2.7 |
+| Bootstrapped branch R_on C (ns) | 0.268 | 0.325 | 0.294 | 0.230 |
+| Largest device voltage, switch / line (V) | 1.837 / 1.756 | 1.631 / 1.634 | 1.801 / 1.775 | 1.992 / 1.992 |
+| Tail margin at the release of CLR (V) | 0.161 | 0.157 | 0.164 | 0.189 |
+| Summing-node step after the release of CLR (mV) | 12.9 | 4.4 | 4.2 | 8.5 |
 
 ## Area
 

@@ -949,3 +949,34 @@ stepping, in 4 to 12 s of CPU against 7 to 18 s. At tt, code 4 reads 2.434567 MH
 code 16 2.492937 MHz against 2.49291 MHz in the trim range run (both within the 0.003% of numerical noise
 between runs), and code 3, which never finished, reads 2.429933 MHz. `.option rshunt=1e10` also ended every
 operating point, but adds a resistor to every node of the circuit, and was not kept.
+
+The n-diffusion lag, which held ce_lead, was tried again with the clock started high: with it, 5 of the
+same 92 five-nanosecond operating points (all 32 codes at tt, codes 10 to 24 at four other points) fell back
+to the transient operating point and two (ss, 1.62 V, 85 C, code 15, and ff, 1.98 V, 85 C, code 24) did not
+end within 150 s, while the poly lag ended all 92. The lag stays poly, and ce_lead stays open.
+
+## Device voltages of the boosted line, second attempt
+
+`benches/bootsw.sp`, run by hand at the six 1.98 V points with every device's largest voltage printed,
+showed the boosted line's worst device to be xgd2 (1.992 to 1.997 V): the line's rise lifts the cascode
+node mid through xgd1 up to 17 mV above VDD, where the 1 um xmid holds it. xmid is now 4 um wide (ad and as
+to match), and mid stays within 9 mV above VDD. The line's worst device is then xtg at 1.987 to 1.993 V
+(ss, -40 C), whose gate z and source top stand across the boot capacitor, charged to VDD, plus the overshoot
+of the edges. The line's plateau rose by 12 to 16 mV, and the switch's figures did not move. The same bench
+shows that every device spanning the whole supply reads a little over it: xbot, between the clock enb and
+VSS, reads 1.98006 V, and the clock-driven xzup 1.981 V. The limit of 1.98 V at a 1.98 V supply therefore
+asks for no overshoot at all on any such device; a boot capacitor charged to less than VDD would clear xtg
+and its neighbours, at the cost of the gate drive that the held f0 needs. The bootstrapped switch, which
+is drawn in int1, was not changed; its worst device is xgd1 at 2.009 V (ss, -40 C), for the same reason as
+the line's xgd2 before, and widening its xmid means redrawing int1.
+
+## CPU cuts tried and not kept with the constant-drive switches
+
+Two shorter records were tried on the tree of 6be6f5f, each beside the record as it is, eight or more runs
+sharing the cores. The ringing with CLR held 0.3 us instead of 0.5 us, and the step and the fit moved with
+it, saved about 10% of a run (297 to 339 s of CPU against 338 to 375 s). It moved f0 by -0.0017% to
++0.0028% at tt, ss_cold, ff_hot and ss, 1.62 V, 85 C (code 17), and Q by 0.003 to 0.0505: at tt Q moved
+20.6447 to 20.6952, just over the 0.05 allowed to a shorter record. The offset with CLR held 0.3 us and
+its four samples 0.2 us earlier saved 19% (about 155 s of CPU against 191 s) but moved two of three
+mismatch samples by 0.093 mV, so that the circuit is not yet settled after 0.3 us of clear. Neither was
+kept. The clock started high shortens each operating point by about 10 s of CPU (above).

@@ -970,6 +970,14 @@ and its neighbours, at the cost of the gate drive that the held f0 needs. The bo
 is drawn in int1, was not changed; its worst device is xgd1 at 2.009 V (ss, -40 C), for the same reason as
 the line's xgd2 before, and widening its xmid means redrawing int1.
 
+For the bootstrapped switch, the same bench split xgd1's 2.009 V at ss, 1.98 V, -40 C into its parts:
+it is the gate less mid, as xgd2 pulls mid down at the start of the charge phase faster than xgd1 lets
+the gate follow. xgd1 at 9 um and at 12 um instead of 6 um (copies of the block, not kept) took xgd1 to
+1.990 V and 1.988 V at worst, but the block's worst device became xtg at 1.994 V, across the boot
+capacitor as in the line, and the lowest gate-source ratio fell by 0.005 to 0.011 (0.898 and 0.893 against
+0.903 at ss, -40 C). A change that leaves the row open, lowers the drive the held f0 needs, and
+means redrawing int1 was not taken; boot_stress stays open at 2.009 V.
+
 ## CPU cuts tried and not kept with the constant-drive switches
 
 Two shorter records were tried on the tree of 6be6f5f, each beside the record as it is, eight or more runs

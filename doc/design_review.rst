@@ -224,8 +224,9 @@ gives the failing case, its severity, the fix taken and the test or run that cov
        is an nfet on one of ten boosted lines (``clkboost``), both slices, int1 drawn again. At ss, 85 C,
        code 16, the schematic int1 reads +0.083% and +0.060% at 1.62 V and 1.98 V, and the extracted
        int1 +0.136% and -0.139%: the drawn slice's charge gain still settles more slowly at 1.62 V, with
-       the lines' drive (design failure notes). The bench reads 1.99 to 2.04 V across one device at the
-       1.98 V points, where the limit is 1.98 V.
+       the lines' drive (design failure notes). At the 1.98 V points the bench reads up to 2.009 V across
+       one device of the switch (xgd1) and, with the line's xmid widened to 4 um, up to 1.993 V across one
+       of the line (xtg, across the boot capacitor), where the limit is 1.98 V.
      - Rows ``boot_ron``, ``boot_vgs``, ``boot_vgs_high``, ``boot_stress``, ``line_edges_rise``,
        ``line_edges_fall`` and ``line_stress`` (``benches/bootsw.sp`` at the 12 held points), the planted
        fault ``boot_charge_wrong_phase``, ``f0_trimmed`` and ``f0_held``; ``boot_stress``,
@@ -233,10 +234,13 @@ gives the failing case, its severity, the fix taken and the test or run that cov
    * - H2
      - Ch's plate switch opened on the Y-X gate's edge.
      - serious
-     - The clock generator makes p1ce and p2ce, which lead p1c and p2c by 0.52 to 0.98 ns through an RC lag
-       inside the Td loop, and Ch's plate switch runs on their lines.
+     - The clock generator makes p1ce and p2ce, which lead p1c and p2c through an RC lag inside the Td loop,
+       and Ch's plate switch runs on their lines. With the poly lag the lead spans 0.43 ns (ff_hot) to
+       0.998 ns (ss_cold); the n-diffusion lag that held 0.52 to 0.98 ns left operating points unsolved
+       (design failure notes).
      - Rows ``ce_lead``, ``ce_lead_late`` and ``ce_after_k`` at the three corners (``benches/clkgen.sp``);
-       the held points of ss and ff were run once (design failure notes); ``settle_drift``.
+       the held points of ss and ff were run once (design failure notes); ``settle_drift``; ``ce_lead``
+       listed in ``signoff/pending``.
    * - H3
      - Q was set by settling and injection residues (18.0, 22.3 and 17.9 at tt, ss_cold and ff_hot).
      - serious

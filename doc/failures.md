@@ -916,6 +916,16 @@ Y-X and Ch plate switches) inject their channel charge with no pfet to cancel it
 mode at which the summing nodes settle after the clear. The cause was not traced further, and ycm_step
 and ycm_step_held stand in `signoff/pending` as a regression of this change.
 
+The release deck of the clean-clone run of 6b58d57 at ss_cold (13.07 mV) was run again in a copy with
+VCMI, both summing nodes, int1's X and the OTA output saved. Y's common mode rises, it does not fall:
+int1's reads 0.9537 V at the release (0.34 mV over VCMI) and 0.9668 V a period later (8.4 mV over
+VCMI), int2's 0.9588 V and 0.9672 V. VCMI itself swings from 0.922 to 0.970 V within each period,
+kicked by the right plates, with an unchanged mean (0.946 and 0.945 V over the periods before and after
+the release), and at the instant the bench reads it stands 5.0 mV higher one period after the release
+(0.9534 and 0.9584 V). Of int1's 13.1 mV, about 5 mV is therefore VCMI's kick waveform at the reading
+instant and about 8 mV Y's own offset from VCMI, which follows the boosted lines' edges (Y's common mode
+moves by -11 to +23 mV within 4 ns of the p1 edges). No change was made from this reading.
+
 ## CPU of the sign-off with the constant-drive switches
 
 The clean-clone run of 34b6693 took 5688 s wall and 525 CPU minutes in the filter's sign-off, against 4792

@@ -59,9 +59,6 @@ The filter (`signoff/chibiq.toml`), from the clean-clone run of .ci/run on commi
 | logic_slack_slow | at least 0 ns | 0.6342 |  |  | configured netlist | met |
 | logic_slack_fast | at least 0 ns | 0.1597 |  |  | configured netlist | met |
 | logic_route | at most 0 | 0 |  |  | configured netlist | met |
-| powerup_f0 (own) | -3 to 3 % | -0.5164 | -0.3374 | -0.3995 | schematic, integ1 extracted | met |
-| powerup_code (own) | 0 to 0 | 0 | 0 | 0 | schematic, integ1 extracted | met |
-| powerup_clear (own) | 32 to 32 | 32 | 32 | 32 | schematic, integ1 extracted | met |
 | f0_untrimmed_tt (own) | -1 to 1 % | -0.2773 |  |  | schematic, integ1 extracted | met |
 | q_tt (own) | 17 to 23 | 20.617 |  |  | schematic, integ1 extracted | met |
 | q_centred (own) | 18 to 22 | 20.617 | 20.876 | 19.859 | schematic, integ1 extracted | met |
@@ -91,6 +88,9 @@ The filter (`signoff/chibiq.toml`), from the clean-clone run of .ci/run on commi
 | line_edges_fall (own) | at most 1 ns | 0.40138 to 0.54382 | 0.42336 to 0.59776 | 0.37333 to 0.50976 | schematic | met |
 | line_stress (own) | at most 1.98 V | 1.6308 to 1.9905 | 1.6337 to 1.9931 | 1.629 to 1.9896 | schematic | open, missed |
 | ota_a0 (own) | at least 50 dB | 61.053 | 62.719 | 57.935 | schematic | met |
+| powerup_f0 (own) | -3 to 3 % | -0.5164 | -0.3374 | -0.3995 | schematic, integ1 extracted | met |
+| powerup_code (own) | 0 to 0 | 0 | 0 | 0 | schematic, integ1 extracted | met |
+| powerup_clear (own) | 32 to 32 | 32 | 32 | 32 | schematic, integ1 extracted | met |
 
 The drawn int1 slice (`signoff/integ1.toml`), from the clean-clone run of .ci/run on commit 6b58d57,
 2026-12-26:

@@ -148,9 +148,6 @@ From the clean-clone run of .ci/run on commit 6b58d57, 2026-12-26, configuration
 
 | Row | Parameter | Limit | Worst | At | Range | Source | Status |
 |---|---|---|---|---|---|---|---|
-| powerup_f0 | Ringing f0 error from 2.5 MHz after a supply ramp, reset and clear by the routed logic, code 15 from TRIM_IN | -3 to 3 % | -0.5164 % | tt | -0.5164 to -0.3374 | schematic, integ1 extracted | met |
-| powerup_code | Code at the filter's TRIM pins during the ringing less the code on TRIM_IN | 0 to 0 | 0 | ff_hot |  | schematic, integ1 extracted | met |
-| powerup_clear | CLK edges from the release of RST_N to the fall of CLR, routed logic at transistor level | 32 to 32 | 32 | ff_hot |  | schematic, integ1 extracted | met |
 | f0_untrimmed_tt | Untrimmed f0 error from 2.5 MHz at code 16, at tt | -1 to 1 % | -0.2773 % | tt |  | schematic, integ1 extracted | met |
 | q_tt | Quality factor from the step ringing, at tt | 17 to 23 | 20.617 | tt |  | schematic, integ1 extracted | met |
 | q_centred | Quality factor from the step ringing, one inside each end of the locked row, kept for drawing int2 | 18 to 22 | 20.876 | ss_cold | 19.859 to 20.876 | schematic, integ1 extracted | met |
@@ -180,6 +177,9 @@ From the clean-clone run of .ci/run on commit 6b58d57, 2026-12-26, configuration
 | line_edges_fall | 10-90 fall of the most loaded boosted line | at most 1 ns | 0.59776 ns | ss_cold, 1.62 V, 85 C | 0.37333 to 0.59776 | schematic | met |
 | line_stress | Largest gate-source, gate-drain or drain-source voltage of the line's devices and of a switch at VCMI on it | at most 1.98 V | 1.9931 V | ss_cold, 1.98 V, -40 C | 1.629 to 1.9931 | schematic | open, missed |
 | ota_a0 | OTA DC gain with its CMFB, inputs at VCMI and outputs at VCM | at least 50 dB | 57.935 dB | ff_hot | 57.935 to 62.719 | schematic | met |
+| powerup_f0 | Ringing f0 error from 2.5 MHz after a supply ramp, reset and clear by the routed logic, code 15 from TRIM_IN | -3 to 3 % | -0.5164 % | tt | -0.5164 to -0.3374 | schematic, integ1 extracted | met |
+| powerup_code | Code at the filter's TRIM pins during the ringing less the code on TRIM_IN | 0 to 0 | 0 | ff_hot |  | schematic, integ1 extracted | met |
+| powerup_clear | CLK edges from the release of RST_N to the fall of CLR, routed logic at transistor level | 32 to 32 | 32 | ff_hot |  | schematic, integ1 extracted | met |
 
 ### The drawn int1 slice
 

@@ -998,3 +998,13 @@ it, saved about 10% of a run (297 to 339 s of CPU against 338 to 375 s). It move
 its four samples 0.2 us earlier saved 19% (about 155 s of CPU against 191 s) but moved two of three
 mismatch samples by 0.093 mV, so that the circuit is not yet settled after 0.3 us of clear. Neither was
 kept. The clock started high shortens each operating point by about 10 s of CPU (above).
+
+## Power-up rows listed first: a slower run
+
+The sign-off starts its benches in the order of the rows that read them, so in the run of 6b58d57 the
+power-up bench, whose rows came last, started after 71 minutes and ran alone for its last 18. Commit
+191d2f0 listed its rows first among the project's own rows. Its clean-clone run passed with every figure
+equal to the run of 6b58d57, but took 6190 s wall against 5789 s and 37,413 s user CPU against 32,799 s:
+the power-up then ran beside the trim range's eight runs and the offset, 15 or more simulations on 8
+cores, and each run took longer. The change was reverted. A trim search that runs its candidate codes at
+once, so that the held points stop waiting in the first 20 minutes, was not tried.

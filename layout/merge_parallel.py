@@ -41,8 +41,29 @@ def split_device(line):
     return fields[0], fields[1:index], fields[index], params
 
 
+# Junction areas and perimeters, which the kit's MOSFET model takes linearly: fingers that differ
+# only in these merge into one instance whose fingers carry their mean
+JUNCTION = ("ad", "as", "pd", "ps")
+
+
+def junction_sizes(name, params):
+    sizes = {}
+    for size in JUNCTION:
+        if size not in params:
+            raise NetlistError(f"{name}: no {size}; an extracted MOSFET gives its junctions")
+        try:
+            sizes[size] = float(params[size])
+        except ValueError:
+            raise NetlistError(f"{name}: {size}={params[size]} is not a number") from None
+    return sizes
+
+
 def merge(text):
-    """Netlist text with parallel MOSFETs and MIM units as one instance each, capacitors summed."""
+    """Netlist text with parallel MOSFETs and MIM units as one instance each, capacitors summed.
+
+    MOSFET fingers merge when they share model, gate, bulk, the pair of drain and source and
+    every size but the junctions, whose sums the merged instance keeps.
+    """
     devices = OrderedDict()
     capacitors = OrderedDict()
     out = []
@@ -51,19 +72,30 @@ def merge(text):
         head = line[:1].upper()
         if head == "X":
             name, nodes, model, params = split_device(line)
+            junctions = None
             if MOS.match(model):
                 if len(nodes) != 4:
                     raise NetlistError(f"{name}: a MOSFET needs 4 nodes")
                 drain, gate, source, bulk = nodes
-                key = (model, frozenset((drain, source)), gate, bulk, tuple(params.items()))
+                junctions = junction_sizes(name, params)
+                channel = tuple((key, value) for key, value in params.items() if key not in JUNCTION)
+                key = (model, frozenset((drain, source)), gate, bulk, channel)
             elif MIM.match(model):
                 key = (model, tuple(nodes), tuple(params.items()))
             else:
                 key = (name,)
             if key in devices:
-                devices[key][3] += 1
+                first = devices[key]
+                first[3] += 1
+                if junctions is not None:
+                    # a finger drawn the other way round adds its drain junction to the source
+                    if nodes[0] != first[1][0]:
+                        junctions = {"ad": junctions["as"], "as": junctions["ad"],
+                                     "pd": junctions["ps"], "ps": junctions["pd"]}
+                    for size, value in junctions.items():
+                        first[5][size] += value
             else:
-                devices[key] = [name, nodes, model, 1, params]
+                devices[key] = [name, nodes, model, 1, params, junctions]
                 if body_at is None:
                     body_at = len(out)
         elif head == "C":
@@ -91,7 +123,11 @@ def merge(text):
 
     # write the merged devices where the first device stood
     body = []
-    for name, nodes, model, count, params in devices.values():
+    for name, nodes, model, count, params, junctions in devices.values():
+        if junctions is not None and count > 1:
+            # each of the count fingers gets the mean junction, so their sum is the drawn one
+            params = OrderedDict((key, f"{junctions[key] / count:.6g}" if key in JUNCTION else value)
+                                 for key, value in params.items())
         extra = [f"{key}={value}" for key, value in params.items()]
         if count > 1:
             extra += [f"m={count}", f"mult={count}"]

@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from chibiq import model  # noqa: E402
 from chibiq.fit import FitError, fit_pole_pair  # noqa: E402
-from chibiq.sim import RINGING_SAMPLES, RINGING_START_S, ROOT, SimError, deck_text, figures, measure_f0, run_deck  # noqa: E402
+from chibiq.sim import RINGING_SAMPLES, RINGING_START_S, RINGING_STORE, ROOT, SimError, deck_text, figures, run_deck, shared_ringing  # noqa: E402
 from chibiq.trim import CODE_CENTRE, F0_TARGET_HZ  # noqa: E402
 
 OTA_DECK = ROOT / "benches" / "model_ota.sp"
@@ -118,7 +118,8 @@ def main():
         hd3, amplitude = model_tone(executable, parameters, folder, tone_input, "model_tone")
 
         log("model: transistor ringing at code 16")
-        transistor_hz = measure_f0(CODE_CENTRE, header, netlist, folder / "ringing")
+        transistor, _ = shared_ringing(CODE_CENTRE, header, netlist, folder.parents[1] / RINGING_STORE)
+        transistor_hz = transistor["f0_hz"]
     except (SimError, FitError, model.ModelError, OSError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1

@@ -7,6 +7,12 @@ CHIBIQ output offset
 
 vvin vin 0 0
 
+* loosen the solver
+* The row's 15 mV stands far above the error: at reltol 1e-3 with device bypass, four mismatch
+* samples at tt moved by 0.03 to 0.11 mV from reltol 5e-4, and by at most 0.25 mV from reltol 1e-4
+* (design failure notes).
+.option reltol=1e-3 bypass=1
+
 * average the output 1 ns ahead of four clock edges, where p2 ends
 * Four samples span one period of f0, so the ringing left by the release of CLR cancels.
 * Eight samples over two periods leave the same residue of a decaying ringing.

@@ -7,6 +7,12 @@ CHIBIQ supply power
 
 vvin vin 0 0
 
+* loosen the solver
+* The average over ten periods barely moves: at reltol 5e-4 with device bypass the run at tt read
+* 7.7789 mW against 7.7774 mW at the sign-off's 1e-4, and took 358 s of CPU beside five other runs
+* (1019 s at 1e-4 in the clean-clone run of ab77bf5).
+.option reltol=5e-4 bypass=1
+
 * average over ten whole clock periods, after clear and start-up
 .control
 set num_threads=1

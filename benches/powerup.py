@@ -19,9 +19,12 @@ RAMP_S = 0.2e-6
 CLOCK_START_S = 0.25e-6
 RESET_RELEASE_S = 0.425e-6
 STEP_S = 3.58e-6
-FIT_START_S = 3.70e-6
-FIT_SAMPLES = 14
-STOP_S = 5.08e-6
+FIT_START_S = 3.65e-6
+# Ten samples from the end of the period of the step, as in the ringing bench. Refitted so instead of
+# 12 from the next period, the three records of the clean-clone run of ab77bf5 moved f0 by at most
+# 0.007%. The 32-clock clear sets most of the record.
+FIT_SAMPLES = 10
+STOP_S = 4.56e-6
 LOGIC_WIRE = "20f"
 
 DECK = """\

@@ -28,15 +28,15 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
 
-    # run the clock generator at the trim point, once a process, and at this point
+    # run the clock generator at this point, then at the trim point once a process
     trim_header = folder / "header_trim.spice"
     try:
+        here = delays(header, netlist, folder / "held")
         trim_header.write_text(header_at(header.read_text(), TRIM_TEMP, TRIM_VDD))
         key = point_key(trim_header, netlist, CLOCK_DECK)
         at_trim = shared_result(folder.parent / "trim_27c_1v8", key,
                                 lambda entry: delays(trim_header, netlist, entry / "trim"),
                                 log=lambda line: print(f"tddrift: {line}", flush=True))
-        here = delays(header, netlist, folder / "held")
     except (SimError, OSError, ValueError) as error:
         print(f"tddrift: error: {error}", file=sys.stderr)
         return 1

@@ -12,9 +12,6 @@ CHIBIQ tone at f0
 * Q / (pi f0) = 2.3 us at Q = 18, so the output reaches its steady amplitude in 1.6 us
 bvin vin 0 v = {ampl} * sin(2 * pi * 2.5meg * (time - 0.6u)) * (time < 0.6u ? 0 : (time < 2.2u ? 2 : 1))
 
-* keep the tolerance at which the settling margins were read
-.option reltol=5e-5
-
 * fit the gain over the last 1.6 us and the settling over the last microsecond
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ import numpy as np
 
 FS_HZ = 10e6
 F0_TARGET_HZ = 2.5e6
-MIN_SAMPLES = 12
+MIN_SAMPLES = 10
 
 # sample 1 ns before the phase falls, ahead of the early phase that samples the output
 SAMPLE_BEFORE_S = 1.0e-9
@@ -109,6 +109,8 @@ def fit_record(path, fs=FS_HZ, threshold=0.9, start=0.0, count=None):
     time, value, phase = load_record(path)
     _, samples = sample_at_phase_end(time, value, phase, threshold, start=start)
     if count is not None:
+        if samples.size < count:
+            raise FitError(f"{path}: {samples.size} samples after the start, {count} asked for")
         samples = samples[:count]
     result = fit_pole_pair(samples, fs)
     result["samples"] = samples.size

@@ -6,11 +6,19 @@ import subprocess
 from pathlib import Path
 
 from chibiq.fit import FitError, fit_record, input_residue, reference_move
+from chibiq.shared import deck_key, shared_run
 
 ROOT = Path(__file__).resolve().parents[1]
 RINGING_DECK = ROOT / "benches" / "ringing.sp"
-RINGING_START_S = 0.65e-6
-RINGING_SAMPLES = 14
+# Ten samples from the end of the period of the step, the fit's least, end the record at 1.51 us.
+# Refitted so instead of 12 samples from the next period, the records at the three corners, at tt's
+# four held points and at trim codes 0 to 18 at tt moved f0 by at most 0.0020%, a trim step by at most
+# 0.0019% and Q by at most 0.018 (design failure notes).
+RINGING_START_S = 0.55e-6
+RINGING_SAMPLES = 10
+
+# folder of the shared ringing runs, beside the bench folders of one sign-off
+RINGING_STORE = "ringing_runs"
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -107,24 +115,57 @@ def run_deck(text, folder):
                                 stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
     if result.returncode != 0:
         raise SimError(f"ngspice exited {result.returncode}; see {folder / 'run.log'}")
-    for line in (folder / "run.log").read_text(errors="replace").splitlines():
-        if re.match(r"\s*(error|fatal)", line, re.I):
-            raise SimError(f"ngspice: {line.strip()}; see {folder / 'run.log'}")
+    found = log_error(folder / "run.log")
+    if found:
+        raise SimError(f"ngspice: {found}; see {folder / 'run.log'}")
     return folder
 
 
-def measure_ringing(code, header, netlist, folder, options=None):
-    """The pole-pair fit (f0 in Hz, Q) of the ringing at one code."""
-    run_deck(ringing_deck(header, netlist, code, options), folder)
+def log_error(path):
+    """The first error or fatal line of an ngspice log, or None."""
+    for line in Path(path).read_text(errors="replace").splitlines():
+        if re.match(r"\s*(error|fatal)", line, re.I):
+            return line.strip()
+    return None
+
+
+def ringing_fit(folder, code):
+    """The pole-pair fit (f0 in Hz, Q) of the ringing record in a run folder."""
     try:
         return fit_record(Path(folder) / "ring.txt", start=RINGING_START_S, count=RINGING_SAMPLES)
     except FitError as error:
         raise SimError(f"code {code}: {error}") from None
 
 
+def measure_ringing(code, header, netlist, folder, options=None):
+    """The pole-pair fit (f0 in Hz, Q) of the ringing at one code."""
+    run_deck(ringing_deck(header, netlist, code, options), folder)
+    return ringing_fit(folder, code)
+
+
 def measure_f0(code, header, netlist, folder, options=None):
     """f0 in Hz from the ringing at one code."""
     return measure_ringing(code, header, netlist, folder, options)["f0_hz"]
+
+
+def shared_ringing(code, header, netlist, store, options=None, wait=True):
+    """f0 and Q of the ringing at one code, and its run folder, run once a deck in a store.
+
+    The trim point at tt and the model ask for the same ringing at code 16, so the first bench to
+    ask runs it and the other reads its fit. With wait=False a deck that
+    another bench holds or has done gives None for the fit.
+    """
+    text = ringing_deck(header, netlist, code, options)
+    entry = Path(store) / deck_key(text)
+    entry.mkdir(parents=True, exist_ok=True)
+    folder = entry / "run"
+
+    def compute():
+        run_deck(text, folder)
+        fit = ringing_fit(folder, code)
+        return {"f0_hz": float(fit["f0_hz"]), "q": float(fit["q"])}
+
+    return shared_run(entry, "fit", compute, wait=wait), folder
 
 
 def residue_pct(folder):

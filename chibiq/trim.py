@@ -16,6 +16,11 @@ UNIT_FF = 8.487
 D_CENTRE_FF = 5696.6
 LSB_FRACTION = UNIT_FF / D_CENTRE_FF
 
+# below the smallest f0 step between adjacent codes at tt (step_min_pct 0.1798% in the clean-clone run of
+# b435f70, 0.1825% in that of ab77bf5, and steps move by up to 0.004% between runs), so a code within half
+# of it from the target is the nearest and needs no neighbour run
+SMALLEST_STEP_PCT = 0.17
+
 
 class TrimError(ValueError):
     """A trim that cannot be carried out."""
@@ -55,7 +60,7 @@ def better(first, second, target_hz=F0_TARGET_HZ):
     return first
 
 
-def trim(measure, target_hz=F0_TARGET_HZ, lsb_fraction=LSB_FRACTION, log=print):
+def trim(measure, target_hz=F0_TARGET_HZ, lsb_fraction=LSB_FRACTION, smallest_step_pct=SMALLEST_STEP_PCT, log=print):
     """Run the trim with measure(code) -> f0 in Hz; return the chosen code and every measurement."""
     measured = {}
 
@@ -71,11 +76,11 @@ def trim(measure, target_hz=F0_TARGET_HZ, lsb_fraction=LSB_FRACTION, log=print):
     f0_centre = take(CODE_CENTRE)
     code = code_from_centre(f0_centre, target_hz, lsb_fraction)
 
-    # verify it and its neighbour on the side of the remaining error
+    # verify it, and its neighbour on the side of the remaining error unless it is within half a step
     f0_code = measured[code] if code in measured else take(code)
     chosen = (code, f0_code)
     other = neighbour(code, f0_code, target_hz)
-    if other is not None:
+    if other is not None and (other in measured or abs(error_pct(f0_code, target_hz)) > smallest_step_pct / 2):
         f0_other = measured[other] if other in measured else take(other)
         chosen = better(chosen, (other, f0_other), target_hz)
 

@@ -89,8 +89,8 @@ def test_solver_noise_moves_the_fit_little():
 
 
 def test_truncated_record_fails():
-    with pytest.raises(fit.FitError, match="at least 12"):
-        fit.fit_pole_pair(ringing(2.5e6, 20, count=11), FS)
+    with pytest.raises(fit.FitError, match="at least 10"):
+        fit.fit_pole_pair(ringing(2.5e6, 20, count=9), FS)
 
 
 def test_growing_record_fails():
@@ -147,9 +147,17 @@ def test_missing_file_fails(tmp_path):
 
 def test_short_record_file_fails(tmp_path):
     path = tmp_path / "short.txt"
-    write_record(path, 2.5e6, 20, periods=12)
-    with pytest.raises(fit.FitError, match="at least 12"):
+    write_record(path, 2.5e6, 20, periods=10)
+    with pytest.raises(fit.FitError, match="at least 10"):
         fit.fit_record(path, FS)
+
+
+def test_record_shorter_than_the_count_fails(tmp_path):
+    path = tmp_path / "short.txt"
+    write_record(path, 2.5e6, 20, periods=14)
+    assert fit.fit_record(path, FS, count=12)["samples"] == 12
+    with pytest.raises(fit.FitError, match="13 samples after the start, 14 asked for"):
+        fit.fit_record(path, FS, count=14)
 
 
 def test_command_line_reports_error(tmp_path, capsys):

@@ -1,10 +1,11 @@
 """Tests of the runs shared by the points of one process"""
 
+import threading
 from pathlib import Path
 
 import pytest
 
-from chibiq.shared import point_key, shared_result
+from chibiq.shared import deck_key, point_key, shared_result, shared_run
 
 
 def write(path, text):
@@ -44,3 +45,87 @@ def test_missing_file_fails(tmp_path):
     header = write(tmp_path / "header.spice", ".temp 27\n")
     with pytest.raises(OSError):
         point_key(header, tmp_path / "missing.sp")
+
+
+def test_waiting_point_works_meanwhile(tmp_path):
+    started, release = threading.Event(), threading.Event()
+    calls = []
+
+    # hold the lock in a first point until the second has done its spare work
+    def first(entry):
+        started.set()
+        release.wait(10)
+        return {"code": 17}
+
+    def second(entry):
+        calls.append("second")
+        return {"code": 99}
+
+    def meanwhile(entry):
+        calls.append("meanwhile")
+        release.set()
+
+    worker = threading.Thread(target=shared_result, args=(tmp_path, "key", first), kwargs={"log": lambda line: None})
+    worker.start()
+    assert started.wait(10)
+    result = shared_result(tmp_path, "key", second, log=lambda line: None, meanwhile=meanwhile)
+    worker.join(10)
+    assert result == {"code": 17}
+    assert calls == ["meanwhile"]
+
+
+def test_free_lock_skips_meanwhile(tmp_path):
+    calls = []
+    result = shared_result(tmp_path, "key", lambda entry: [1.5], log=lambda line: None,
+                           meanwhile=lambda entry: calls.append(entry))
+    assert result == [1.5]
+    assert calls == []
+
+
+def test_run_without_waiting_is_read_back(tmp_path):
+    calls = []
+
+    # a run made without waiting records its result, and a waiting point reads it
+    assert shared_run(tmp_path, "code17", lambda: 2.4983e6, wait=False) == 2.4983e6
+    assert shared_run(tmp_path, "code17", lambda: calls.append(1) or 2.5e6) == 2.4983e6
+    assert shared_run(tmp_path, "code17", lambda: calls.append(2) or 2.5e6, wait=False) is None
+    assert calls == []
+
+
+def test_run_without_waiting_leaves_a_name_in_hand(tmp_path):
+    started, release = threading.Event(), threading.Event()
+
+    def slow():
+        started.set()
+        release.wait(10)
+        return 2.5029e6
+
+    worker = threading.Thread(target=shared_run, args=(tmp_path, "code18", slow))
+    worker.start()
+    assert started.wait(10)
+    assert shared_run(tmp_path, "code18", lambda: 1.0, wait=False) is None
+    release.set()
+    worker.join(10)
+    assert shared_run(tmp_path, "code18", lambda: 1.0) == 2.5029e6
+
+
+def test_decks_of_two_benches_share_a_key(tmp_path):
+    # copies of one header and one netlist in each bench's folder
+    for bench, title in (("trim", "* tt temp=85 vdd=1.98"), ("trimrange", "* tt")):
+        folder = tmp_path / bench
+        folder.mkdir()
+        write(folder / "header.spice", f"{title}\n.temp 27\n.param vdd=1.8\n")
+        write(folder / "cells.spice", f"* The cells of bench {bench}\n.subckt ota_fc a b\n.ends\n")
+
+    def deck(bench, code=16, cells="cells.spice"):
+        folder = tmp_path / bench
+        return f"CHIBIQ step ringing\n.include {folder / 'header.spice'}\n.include {folder / cells}\n.param code={code}\n.end\n"
+
+    assert deck_key(deck("trim")) == deck_key(deck("trimrange"))
+    assert deck_key(deck("trim")) != deck_key(deck("trim", code=17))
+
+    # another netlist, or one that is missing, is not the same run
+    write(tmp_path / "trim" / "patched.spice", ".subckt ota_fc a b c\n.ends\n")
+    assert deck_key(deck("trim", cells="patched.spice")) != deck_key(deck("trim"))
+    with pytest.raises(OSError):
+        deck_key(deck("trim", cells="missing.spice"))

@@ -89,3 +89,21 @@ def test_bad_measurement_fails():
         trim.trim(lambda code: float("nan"), log=lambda _: None)
     with pytest.raises(trim.TrimError):
         trim.code_from_centre(0.0)
+
+
+def test_code_within_half_a_step_skips_the_neighbour():
+    # 0.05% below the target at the computed code: no neighbour can be nearer
+    measure = plant(trim.F0_TARGET_HZ * (1 - 0.0005 - STEP))
+    code, measured = trim.trim(measure, log=lambda _: None)
+    assert abs(trim.error_pct(measure(code)) + 0.05) < 0.01
+    assert sorted(measured) == [trim.CODE_CENTRE, code]
+
+
+def test_code_beyond_half_a_step_runs_the_neighbour():
+    # with steps 15% smaller than the trim assumes, 1.2% low leaves the computed code 0.13% low
+    measure = plant(trim.F0_TARGET_HZ * 0.988, step=STEP * 0.85)
+    first = trim.code_from_centre(measure(trim.CODE_CENTRE))
+    assert trim.error_pct(measure(first)) < -trim.SMALLEST_STEP_PCT / 2
+    code, measured = trim.trim(measure, log=lambda _: None)
+    assert sorted(measured) == [trim.CODE_CENTRE, first, first + 1]
+    assert code == best_code(measure)

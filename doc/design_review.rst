@@ -56,17 +56,15 @@ gives the failing case, its severity, the fix taken and the test or run that cov
      - moderate
      - The budget and the model use k' = (Ch + C_X)/D, with C_X from the OTA operating point.
      - ``model_f0`` row from the ``model`` bench at tt, where the model takes C_X from the OTA's own
-       run (+0.26% against the transistors in ``signoff sim`` on commit 46a92e5; -0.16% in the whole run
-       of 3437f41, with C scaled by the drawn slice's charge gain); ``tests/test_model.py``
-       compares the model at A0 = 100 and 316 with equation 5 of the first reference and the plan's pole
-       equation. The transistor circuit's correction is weaker than the model's, because the Y-X switch
-       disturbs X when it opens (design failure notes).
+       run and C scaled by the drawn slice's charge gain (-0.0278% against the transistors in the
+       clean-clone run of b435f70); ``tests/test_model.py`` compares the model at A0 = 100 and 316 with
+       equation 5 of the first reference and the plan's pole equation.
    * - DR5
      - With a 40 dB floor on A0 the trim point and a held point could differ by 0.26% of f0, and a
        one-shot code choice lands up to 0.16% away.
      - moderate
-     - A0 of at least 50 dB everywhere, and a trim that also measures the neighbouring code and keeps
-       the better.
+     - A0 of at least 50 dB everywhere, and a trim that also measures the neighbouring code where the
+       first lies more than half the smallest step from 2.5 MHz, and keeps the better.
      - ``f0_trimmed`` row at 12 points; A0 printed by ``loop``; code choice tested on synthetic f0
        values in ``tests/test_trim.py``.
    * - DR6
@@ -147,16 +145,23 @@ gives the failing case, its severity, the fix taken and the test or run that cov
      - One f0 run took 114 s of CPU and the whole run 243 CPU minutes.
      - moderate
      - The record is 2.01 us instead of 3.05 us, with f0 within 0.001% and Q within 0.002 of the long
-       record at tt. The trim at 27 C and 1.8 V runs once a process instead of once a held point, and so
-       does tddrift's clock generator run at the trim point. The clock generator bench runs at a 100 ps
-       maximum step, the offset averages four samples in a 1 us record and the tone starts at twice its
-       amplitude in a 6 us record. The sign-off runs at reltol = 1e-4 with KLU, which moved ringing f0 by
-       at most 0.005% and Q by at most 0.012 from 5e-5 at tt, ss_cold and ff_hot; the trim range and the
-       tone keep 5e-5. Gear integration, a higher iteration limit, looser trtol, abstol and chgtol, device
-       bypass, the trim range at 1e-4, the offset at 2e-4 and four codes a trim-range record were tried
-       and not kept (design failure notes). The whole run on commit bf96ae3 took 4248 s wall and 401 CPU
-       minutes in its sign-off (679 on ac2f56a), so the goal is not met (listed in ``signoff/pending`` as
-       ``ci_time``).
+       record at tt, and 1.51 us since the fit takes 10 samples from the period of the step, with f0
+       within 0.0020% and Q within 0.018 of 12 samples from the next period at the three corners, tt's
+       held points and trim codes 0 to 18. The extracted slice's fingers
+       merge into the schematic's 151 MOSFETs. The trim at 27 C and 1.8 V runs once a process instead
+       of once a held point, and so does tddrift's clock generator run at the trim point. The clock
+       generator bench runs at a 100 ps maximum step, the offset averages four samples in a 1 us record
+       and the tone starts at twice its amplitude in a 6 us record. The sign-off runs at reltol = 1e-4
+       with KLU, which moved ringing f0 by at most 0.005% and Q by at most 0.012 from 5e-5 at tt,
+       ss_cold and ff_hot, and the tone's margins by at most 0.35 ns; the offset runs at 1e-3 and the
+       power at 5e-4, both with device bypass. The trim range forks its 32 runs from one start
+       simulated to 0.4 us, with f0 within 0.0035% of whole runs at the codes checked, and the trim
+       measures a neighbouring code only where the first lies more than half a step from 2.5 MHz.
+       Gear integration, a higher iteration limit, looser trtol, abstol and chgtol, device bypass in
+       the ringing, reltol = 2e-4 in the trim range, four codes a trim-range record and a start from a
+       saved state were tried and not kept (design failure notes). The whole run on commit
+       bf96ae3 took 4248 s wall and 401 CPU minutes in its sign-off (679 on ac2f56a), so the goal is not
+       met (listed in ``signoff/pending`` as ``ci_time``).
      - CPU and wall time of the whole run, recorded in the README.
    * - F6
      - A slow drift under the ringing is read as extra damping by a two-pole fit.

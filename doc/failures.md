@@ -1008,3 +1008,263 @@ equal to the run of 6b58d57, but took 6190 s wall against 5789 s and 37,413 s us
 the power-up then ran beside the trim range's eight runs and the offset, 15 or more simulations on 8
 cores, and each run took longer. The change was reverted. A trim search that runs its candidate codes at
 once, so that the held points stop waiting in the first 20 minutes, was not tried.
+
+## Whole run past CI's 120 minutes on a slower machine
+
+The clean-clone CI of 1613bb8, whose tree differs from 6b58d57 in documents only, did not finish within
+its 120 minutes. Two clean-clone runs of the same tree here, on a machine that gave the filter's sign-off
+67,572 s of user CPU against 32,419 s for the same figures in the run of 6b58d57, took 3 h 22 min and
+stopped on the tone's 60-minute time-out, which the tone reached with 37 CPU minutes spent among 15
+runs on 8 cores. Their run folders showed a slow start as well. The sign-off hands the benches of its rows
+to eight workers in row order, and the trim bench's twelve points come first. The first point of each
+process ran the trim's three codes in turn while the others held their workers waiting, so only one to
+five ngspice runs went in the first 45 minutes.
+
+Commit da7effe lets a waiting point run codes 17 and 18 at 27 C and 1.8 V meanwhile, and the trim reads
+them when it asks (the trim chose 17 at every process in the run of 191d2f0). Each tddrift point runs its
+own clock generator before it waits for the shared trim point, and the tone's time-out is 90 minutes.
+The decks are unchanged. In the clean-clone run of da7effe here every figure that the run gave equals the
+run of 191d2f0, the trim's search at each process took one run time, and six to eight runs went in the
+first 30 minutes of the filter's sign-off. The tone took 82 minutes and passed. The run still failed. The
+filter's sign-off took 11,839 s wall and 72,230 s user CPU, and the trim range, which started after 44
+minutes beside the offset with 15 runs on the 8 cores, had measured 24 of its 32 codes when its
+90-minute time-out stopped it. The power-up, whose rows come last, started after 143 minutes and ran
+for its last 40 minutes with only three runs on the machine. On this machine the filter's sign-off
+alone needs more CPU than 8 cores give in 120 minutes (57,600 s), so the CPU of each filter run must come
+down, not only the order of the runs.
+
+`doc/cpu_sample.py`, run beside that run, read 76,542 s of CPU in all (the whole `.ci/run` took 12,257 s
+wall and 73,098 s user). A trim run took about 860 s of CPU against 280 s in the run of 6b58d57, a trim
+range run 715 s against 371 s and an offset sample 396 s against 189 s, so the machine's speed was not
+the same through the run. The trim's 21 runs include one spare code that the trim did not ask for.
+
+One ringing run at tt, the deck of that run, was profiled with ngspice's `rusage` on an idle machine:
+809 s of analysis, of which 620 s loading the devices, with 20,269 accepted and 8,845 rejected time points
+(473 s of loading with the schematic slice in place of the extracted one). Device bypass, tried again on
+the same deck, took 652 s against 817 s and moved f0 by -0.0024% and Q from 20.617 to 20.694; with
+reltol 5e-5 it took 822 s and moved Q to 20.590. Neither was kept, because a cut that moves Q by more
+than 0.05 needs a check at every corner first.
+
+## CPU of the sign-off: merged fingers, a 12-sample fit and the power-up's start
+
+Three cuts follow the run of da7effe. Each was checked as this section says; the whole run that
+measures them is the next clean-clone run.
+
+The extracted int1 held 231 MOSFETs after `layout/merge_parallel.py`, against 151 in the schematic. Of
+them, 80 were fingers of a schematic device that the merge had kept apart because their junction areas
+and perimeters differed (an edge finger against an inner one) or because they were drawn with drain and
+source the other way round. The kit's MOSFET model takes ad, as, pd and ps linearly, so such fingers now
+merge into one instance whose fingers carry the mean of the summed junctions, turned to the first
+finger's drain and source. The slice then has 151 MOSFETs, as the schematic. The ringing deck at tt of
+the run of da7effe, with the slice merged so, gave f0 2.493066 MHz against 2.493069 MHz and Q 20.6075
+against 20.6166, and took 768 s of CPU against 825 s for the same deck unchanged beside it (two runs on
+the machine). The mismatch samples of the offset bench draw one value a merged instance, as the
+schematic's multiplied devices do, so the offset's 30 samples are new draws.
+
+The ringing record held 14 samples of the fit from 0.65 us, to 2.01 us. The plan's fit needs 12. The
+ring records of the run of da7effe, refitted with 12 samples by `chibiq.fit`, moved f0 by at most
+0.0024% (ff, 1.62 V, 85 C) and Q by at most 0.005 at the three corners, the 12 held points and the 9
+trim-point runs; the residue of int2 by at most 0.0052% of the step (ss, 1.62 V, -40 C) and vcmiq's
+move not at all. Of the trim range's 24 measured codes, no step moved by more than 0.0022% (17 to 18),
+and the largest step read 0.2425% against 0.2428%. The model's f0 against the transistors read
+-0.0290% against -0.0284%. The ringing record now ends at 1.81 us, a tenth shorter, in the ringing,
+trim, trim range and model benches. The power-up's fit takes 12 samples too and its record ends at
+4.88 us instead of 5.08 us; its three records, refitted, moved f0 by at most 0.007% against the row's 3%.
+
+The power-up's rows are listed first among the project's own rows, as in 191d2f0, so that its three
+runs start after the locked rows' benches and not after every other bench (143 minutes in the run of
+da7effe). The run of 191d2f0, which did the same, took longer than that of 6b58d57 on a machine whose
+speed, as the run of da7effe later showed, changes from run to run, so it does not tell the order's
+cost. The trim range's time-out goes from 90 to 120 minutes, CI's own limit, because 90 minutes
+measured 24 of its 32 codes in the run of da7effe.
+
+`.option newtrunc`, tried on the ringing deck at tt with the merged slice, gave the same time points,
+f0 and Q, and no less CPU (821 s). It was not kept.
+
+To tell the merge's effect from the solver's, int1's slice bench at tt (the deck that `signoff sim
+signoff/integ1.toml slice_gain --corner tt` writes) was run at reltol = 1e-5 with the slice as merged
+before and as merged now: c_gain 1.44514 both, the two slopes within 0.0003 mV, and 1058 s of CPU
+against 897 s. At ngspice's default reltol of 1e-3, which the integ1 configuration keeps, the same bench
+read 1.44574 before and 1.44495 now, so that figure carries about 0.05% of solver error at tt.
+
+The clean-clone run of 2084408 (README) exited 0 after 10,406 s wall and 70,336 s user CPU, with SIGNOFF
+OPEN for the filter (every failing row pending, faults 4 of 4) and SIGNOFF PASS for integ1. It would
+not have ended within CI's 120 minutes: the filter's sign-off took 10,027 s wall and 69,603 s user CPU,
+against 11,839 s and 72,230 s in the run of da7effe, whose trim range stopped at 24 of 32 codes. The
+machine's speed changes from run to run (a trim run took 860 s of CPU in the run of da7effe, about 750 s
+in this one), so the two totals do not measure the cuts; the single runs above do. Against the run of
+191d2f0, f0 moved by at most 0.003%, Q by at most 0.013 and the largest trim step not at all (0.2428%).
+The offset's new draws read -1.99 to +0.49 mV (mean and 3 sigma) against -1.91 to +0.32 mV. The tone's
+settling margins, taken where the settling error crosses 1 mV on a slow tail, read 3.79 and 9.91 ns
+against 3.28 and 10.16 ns, and c_gain at ss_cold, at the default reltol, 1.4479 against 1.4515; both
+stand well inside their rows. The power-up started after 109 minutes of the filter's sign-off, and for
+the last 25 minutes of it the power-up's three runs were the only ones on the machine.
+
+## CPU of the offset samples, and cuts measured after the run of 2084408
+
+The run of 2084408 needed about 70,000 s of CPU for the filter's sign-off, against the 57,600 s that 8
+cores give in 120 minutes. On the machine of the runs below, a ringing run at tt (the deck that `signoff
+sim signoff/chibiq.toml ringing --corner tt` writes) took 575 s of CPU alone and 718 s with five side by
+side, so that machine is no faster under a full load.
+
+The offset bench now runs at reltol = 2e-4 with device bypass. Its row allows 15 mV and its 30 samples
+read about -2 to +0.5 mV (mean and 3 sigma), so a solver error of a tenth of a millivolt cannot change
+its verdict. Four mismatch samples at tt (`signoff sim ... offset --corner tt --samples 4`) read:
+
+| Solver | Samples 1 to 4 | Wall time a sample |
+|---|---|---|
+| reltol 1e-4 | -0.6795, -0.8539, -1.0166, -0.7252 mV | 428 to 457 s, ten runs on 8 cores |
+| reltol 2e-4 | -0.6813, -0.8601, -1.0351, -0.7460 mV | 371 to 384 s, ten runs on 8 cores |
+| reltol 2e-4 and bypass | -0.6875, -0.8461, -1.0518, -0.7836 mV | 234 to 244 s, seven runs on 8 cores |
+
+The largest move is 0.058 mV. The CPU of a sample was not read, and the two later runs shared the
+machine with fewer runs, so the saving is about a third rather than the 45% that the wall times suggest.
+The next clean-clone run measures it.
+
+These were tried on the ringing deck at tt and not kept. Each ran with four or more others, and f0 and Q
+come from `chibiq.fit` with 12 samples (the deck as it is: 2.493069 MHz, Q 20.6091, 18,250 accepted and
+7,932 rejected time points, 718 s of CPU):
+
+| Change | f0 | Q | Time points, accepted and rejected | CPU |
+|---|---|---|---|---|
+| maximum step 0.5 ns | 2.493066 MHz | 20.6080 | 19,580 and 7,916 | 736 s |
+| maximum step 0.25 ns | 2.493066 MHz | 20.6111 | 22,452 and 7,913 | 799 s |
+| itl4 = 40 | the same record | | the same | 721 s |
+| xmu = 0.45 | 2.493200 MHz | 20.6032 | 18,369 and 8,255 | 627 s, three runs on the machine |
+| xmu = 0.3 | 2.493690 MHz | 20.6027 | 18,311 and 8,207 | 660 s, three runs on the machine |
+| device bypass | 2.492525 MHz | 20.6601 | 17,638 and 7,638 | 582 s |
+
+A third of the time points are rejected, and the count does not move with the step limit, the
+iteration limit or the trapezoidal damping, so they are rejected on truncation error at the clock
+edges and not for convergence. The power-up at reltol 2e-4 (it runs with bypass) was started beside the
+power-up as it is and stopped after 15 minutes, before either ended, so its saving was not measured.
+
+A start from a saved state was tried for the trim range. A run of the ringing deck at code 16 stopped at
+0.42 us, inside the clear, and its 459 node voltages (the 2457 internal body nodes of the 819 MOSFETs
+left to the operating point) started 1.39 us records at codes 0, 16 and 31 as `.ic` without uic, with the
+clock, the clear and the step moved 0.42 us earlier. Each took 560 to 572 s of CPU against 711 to 722 s
+for the whole record, five runs side by side. f0 moved by +0.0020%, -0.0025% and -0.0007% and Q by
+-0.004, +0.005 and +0.022 at codes 0, 16 and 31. The moves differ by up to 0.0045% between codes, which
+is more than half the 0.0072% between the largest trim step and its limit, so it was not kept. The saved
+state was written with a 40 ps maximum step, because ngspice takes a fiftieth of the saved span as its
+maximum step when a start time is given, and that part of the error was not separated.
+
+The clean-clone run of 70a595d (README) failed after 10,664 s wall and 72,916 s user CPU. Its filter's
+sign-off took 10,189 s wall and 71,993 s user CPU and ended SIGNOFF FAIL on the power bench, whose one run
+at tt had not ended after its 30-minute time-out: it took 965 s of CPU, but it ran beside the trim range's
+eight runs and the others, 15 runs on the 8 cores. The power and ringing benches now have 60 minutes. The
+offset took 7076 s of CPU against 11,432 s in the run of 2084408 and read -1.98 to +0.41 mV, while the
+trim range (23,681 s), the power-up (9324 s) and the trim (15,209 s) took about as long as on the slower
+machine of that run, so the whole needed more CPU (72,721 s sampled) than 8 cores give in 120 minutes.
+The power-up started after about 92 minutes and, with the four planted faults after it, the last 20
+minutes of the sign-off ran three to five simulations on the 8 cores.
+
+## Ten-sample fit from the period of the step, and the offset at 5e-4
+
+The run of 70a595d needed 72,721 s of CPU against the 57,600 s that 8 cores give in 120 minutes, and
+every filter run costs about 1,020 accepted time points a clock period from the start of the record to
+its end, so its CPU follows the record's length. The fit now takes 10 samples from 0.55 us, the first
+at the end of the period in which the input steps, instead of 12 from 0.65 us, and the ringing record
+ends at 1.51 us instead of 1.81 us (a sixth less CPU for every ringing, trim, trim range and model
+run). A record cut short is the same as the start of a longer one: code 16 at tt with a 1.61 us record
+matched the first 1.61 us of the 1.81 us record sample for sample.
+
+Records of the tree of b8a89c5 at the sign-off's tolerance (`signoff sim signoff/chibiq.toml ringing`,
+`trim --corner tt` and `trimrange --corner tt`) were refitted both ways:
+
+| Records | f0 | Q | Other figures |
+|---|---|---|---|
+| ringing at tt, ss_cold and ff_hot | -0.0011% to +0.0005% | -0.001 to +0.014 | residue 0.038% to 0.050% against 0.048% to 0.063% |
+| trim at tt, four held points | -0.0014% to +0.0004% | -0.018 to +0.005 | vcmiq's move up to 1.2 mV larger |
+| trim codes 0 to 18 at tt | within 0.0020% | within 0.016 | largest step 0.2416% against 0.2428% (15 to 16), every step within 0.0019%, code 0 -3.0756% against -3.0761% |
+
+The held points at ss and ff and the codes above 18 were not refitted. The residue falls by about a
+fifth because the first period after the step now counts, and settle_drift, held point less trim point,
+stays within 0.005% of its old value at tt against the row's 0.15%. vcmiq's move takes in that period
+too and stands open in `signoff/pending`.
+
+Tried and not kept in the same runs:
+
+- 8 samples from 0.65 us moved f0 by up to 0.0021% and a trim step by up to 0.0027%, more than a third
+  of the 0.0072% between the largest step and its limit.
+- The ringing at reltol = 2e-4 took 528 to 626 s of CPU against about 740 s, seven runs side by side,
+  but moved f0 at ff_hot from -0.2022% to +0.0104% and Q from 19.85 to 21.03 (-0.2769% and -0.0294%
+  against -0.2772% and -0.0363% at tt and ss_cold). At 1.5e-4, tt read Q 20.49 against 20.61.
+- The power-up at reltol = 2e-4 read f0 -0.6944% at ff_hot against -0.4272% at 1e-4 in the run of
+  70a595d. Its row allows 3%, but a solver error of a quarter of a percent in f0 was not taken. The
+  power-up keeps its 12 samples, because 10 were not checked on a power-up record at 1e-4.
+
+The offset bench runs at reltol = 5e-4 with device bypass. Four mismatch samples at tt (`signoff sim
+signoff/chibiq.toml offset --corner tt --samples 4`, each setting beside the other) read -0.5692,
+-0.7129, -0.9912 and -0.6556 mV against -0.6875, -0.8461, -1.0518 and -0.7836 mV at 2e-4, a move of 0.06
+to 0.13 mV against the row's 15 mV, in 196 to 221 s of wall time a sample against 266 to 288 s.
+
+The clean-clone run of ab77bf5 (README) passed in 8771 s wall and 59,664 s user CPU against 10,664 s and
+72,916 s for 70a595d. Its filter's sign-off took 8401 s wall and 59,022 s user CPU. The trim range took
+20,013 s of CPU against 23,681 s, the trim 11,967 s against 15,209 s and the offset 5565 s against 7076 s,
+and the power-up started after about 70 minutes against 92. The whole still needs about a fifth less CPU
+to fit CI's 120 minutes on this machine.
+
+## Trim range forked from one start, and the order of the sign-off's runs
+
+The run folders of the clean-clone run of ab77bf5 show where its 8401 s went. For the first 545 s only
+six ngspice runs went, because each process's held points waited for its trim, and the ff points started
+only after 1092 s. The trim range's eight threads then kept 15 runs on the 8 cores from 1690 s to 6460 s,
+the tone's one run took 5270 s of wall time, and the power-up, whose rows come after every locked row,
+started after the offset's 30 samples at 4289 s, so that for the last 800 s its three runs were about the only ones on the machine. A
+model of the sign-off's eight workers, fed with the CPU of each run of that run, gave 7968 s against the
+8189 s of its spec check, and was used to choose the cuts below.
+
+- The trim measures the neighbouring code only where the computed code lies more than 0.085% from
+  2.5 MHz, half of 0.17%, which is below the smallest step at tt (0.1825% in the run of ab77bf5, 0.1798%
+  in that of b435f70), so within it no neighbour can land nearer. The trim chose code 17 at every
+  process in those runs at -0.077%, +0.048% and -0.068%, so code 18 is no longer run there.
+- A held point that waits for its process's trim runs code 17 at the trim point, if no other point has
+  taken it, and then its own held run at code 17, which it keeps if the trim chooses 17.
+- The trim point's ringing at tt and the model's transistor ringing are the same deck, and run once
+  through a store keyed by the deck and the text of every file it includes.
+- The trim range simulates its start once at code 16 to 0.4 us, one clock period before CLR falls, and
+  forks the ngspice process (libngspice) once a code. Each copy sets its code on the trim sources and
+  runs on to 1.51 us, so a code costs 1.11 us of simulation instead of 1.51 us. Six copies run at once.
+- The power-up fits 10 samples from the period of the step, as the ringing does, and its record ends at
+  4.56 us instead of 4.88 us. Its three records of the run of ab77bf5, refitted so, moved f0 by at most
+  0.0067% against the row's 3%.
+- The offset runs at reltol = 1e-3 with device bypass. Four samples at tt read -0.4850, -0.6061,
+  -0.9089 and -0.6246 mV against -0.5692, -0.7129, -0.9912 and -0.6556 mV at 5e-4.
+- The power runs at reltol = 5e-4 with device bypass: 7.7789 mW at tt against 7.7774 mW.
+- The tone runs at the sign-off's reltol = 1e-4 instead of 5e-5: gain -0.0696 dB against -0.0699 dB,
+  integrate margin 3.531 ns against 3.794 ns and correct margin 10.257 ns against 9.912 ns, against
+  rows of 1 ns. Its 5e-5 was kept while the integrate margin stood at 1.3 ns.
+
+The forked trim range was checked against the whole runs of the run of ab77bf5 at codes 0, 7, 8, 15, 16,
+17 and 31 (`signoff sim signoff/chibiq.toml trimrange --corner tt` on a copy limited to those codes). f0
+came within -0.0021% to +0.0007% and Q within 0.018. The steps 7 to 8, 15 to 16 and 16 to 17 moved by
++0.0024%, +0.0002% and +0.0015%, the largest step read 0.2418% against 0.2416%, and code 0 -3.0741%
+against -3.0756%. The copy at code 16, whose code does not change, matches the whole run sample for
+sample up to the stop and moves f0 by -0.0009% after it, because the run resumes with a new time step.
+The clean-clone run of b435f70 then gave all 32 codes: against the whole runs of ab77bf5 each f0 moved by
+-0.0021% to +0.0035% and Q by -0.030 to +0.055, each step by -0.0037% to +0.0029%, the largest step
+read 0.2418% against 0.2416% (15 to 16) and the smallest 0.1798% against 0.1825% (5 to 6).
+
+Tried and not kept, each at tt beside the others:
+
+- The trim range at reltol = 2e-4: codes 0 to 5 moved by -0.0072% to +0.0094% and the step 0 to 1 by
+  -0.0166%.
+- The ringing with a 2 ns maximum step: 4% fewer time points, but f0 moved by -0.0065% and Q by +0.017.
+- The release at reltol = 5e-4 with device bypass: ycm_step read 2.74 mV against 9.03 mV and tail_margin
+  0.178 V against 0.181 V, so ycm_step is set by the solver there.
+- The clock generator runs of tddrift at reltol = 5e-4: td_drift at 1.62 V, -40 C read 0.584 ns against
+  0.668 ns, a move of a sixth of the row.
+- The offset with its four samples 0.1 us earlier in a 0.9 us record: the samples moved by 0.11 to
+  0.19 mV, more than the 1e-3 solver, for less saving.
+
+A ringing run at tt with the schematic int1 took 437 s of CPU, and one with the extracted int1 (at a 2 ns
+step) 535 s, beside five to nine other runs, so the drawn slice's parasitics cost about a fifth of a run.
+
+The clean-clone run of b435f70 (README) passed in 6403 s wall and 41,671 s user CPU, against 8771 s and
+59,664 s for ab77bf5, and its filter's sign-off took 5966 s wall and 40,816 s user CPU. The trim's 12
+held points ended within 1766 s against 2941 s, and the power-up started after 2341 s against 4289 s and
+ended at 5632 s, the last of the spec check, after 12 minutes in which only its three runs went. The trim
+range took 11,365 s of CPU against 20,013 s, the trim and its shared runs 8381 s against 11,967 s, the
+offset 2638 s against 5565 s and the power 366 s against 1019 s. The planted faults took 321 s against
+211 s and integ1's sign-off 249 s against 174 s, with the same runs.

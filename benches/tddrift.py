@@ -5,21 +5,20 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from chibiq.shared import point_key, shared_result  # noqa: E402
-from chibiq.sim import ROOT, SimError, bench_deck, figures, header_at, run_deck  # noqa: E402
+from chibiq.clock import CLOCK_STORE, clock_figures  # noqa: E402
+from chibiq.sim import SimError, header_at  # noqa: E402
 
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
-CLOCK_DECK = ROOT / "benches" / "clkgen.sp"
 DELAYS = ("td_ns", "td2_ns")
 
 
-def delays(header, netlist, folder):
-    run_deck(bench_deck(CLOCK_DECK, header, netlist), folder)
-    found = figures(folder)
+def delays(header, netlist, store):
+    # the clock generator deck at one point, run once a point with the clock generator bench
+    found = clock_figures(header, netlist, store, log=lambda line: print(f"tddrift: {line}", flush=True))
     missing = [name for name in DELAYS if name not in found]
     if missing:
-        raise SimError(f"{folder / 'run.log'}: no figure {', '.join(missing)}")
+        raise SimError(f"{store}: the clock generator run gave no figure {', '.join(missing)}")
     return [found[name] for name in DELAYS]
 
 
@@ -29,14 +28,12 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     # run the clock generator at this point, then at the trim point once a process
+    store = folder.parents[1] / CLOCK_STORE
     trim_header = folder / "header_trim.spice"
     try:
-        here = delays(header, netlist, folder / "held")
+        here = delays(header, netlist, store)
         trim_header.write_text(header_at(header.read_text(), TRIM_TEMP, TRIM_VDD))
-        key = point_key(trim_header, netlist, CLOCK_DECK)
-        at_trim = shared_result(folder.parent / "trim_27c_1v8", key,
-                                lambda entry: delays(trim_header, netlist, entry / "trim"),
-                                log=lambda line: print(f"tddrift: {line}", flush=True))
+        at_trim = delays(trim_header, netlist, store)
     except (SimError, OSError, ValueError) as error:
         print(f"tddrift: error: {error}", file=sys.stderr)
         return 1

@@ -286,7 +286,10 @@ share of a (c + e) that E gained.
 that samples it, and fits x[n] = a1 x[n-1] + a2 x[n-2] + a3 x[n-3] + k by least squares. f0 and Q come from
 the complex pole pair, f0 = arg(z) fs / 2 pi and Q = arg(z) / (-2 ln |z|). The constant k keeps an
 output offset from biasing the pole, and the third, real pole takes up a slow drift under the ringing.
-The ringing bench steps the input 30 ns after CLR falls and fits 10 samples. A record shorter than 10 samples, a growing or non-oscillating record, and an
+The ringing bench steps the input 30 ns after CLR falls and fits 10 samples. It runs `benches/ringing.sp`
+at code 16 through a store of runs keyed by the deck's content, so at tt one run serves it, the trim
+point's first measurement and the model; the clock generator and delay drift benches share their clock
+generator runs the same way. A record shorter than 10 samples, a growing or non-oscillating record, and an
 unparsable file are errors.
 
 `chibiq/trim.py` runs the production trim at 27 C and 1.8 V. It measures f0 at code 16, takes the
@@ -299,8 +302,8 @@ also measures the neighbouring code on the side of the remaining error and keeps
 | Folder | Content |
 |---|---|
 | `ip/` | the circuit, one block a file |
-| `benches/` | ngspice decks, the command benches (`trim.py`, `trimrange.py`, `loop.py`, `noise.py`, `tddrift.py`) and the crossing corners (`crossings.toml`) |
-| `chibiq/` | measurement, trim and model-parameter code, and the runs that benches share (`shared.py`) or fork from one start (`forked.py`) |
+| `benches/` | ngspice decks, the command benches (`ringing.py`, `clkgen.py`, `trim.py`, `trimrange.py`, `loop.py`, `noise.py`, `tddrift.py`) and the crossing corners (`crossings.toml`) |
+| `chibiq/` | measurement, trim and model-parameter code, and the runs that benches share (`shared.py`, `clock.py`) or fork from one start (`forked.py`) |
 | `model/`, `rtl/`, `flow/` | the behavioural model, the control logic and its OpenROAD flow script |
 | `layout/` | the Magic script of the int1 slice and the merge of its extracted netlist |
 | `tests/` | pytest tests, the logic's testbenches in `tests/logic/`; `tests/cases/` holds the inputs the project writes, `tests/faults/` the planted faults |

@@ -38,8 +38,13 @@ CHIBIQ power-up with the control logic from its routed netlist
 
 * Skip devices whose terminal voltages have not moved, because most of the
 * logic's transistors sit still through each clock period. This cut a run's CPU
-* by a quarter and moved f0 by 0.03% at tt.
-.option bypass=1
+* by a quarter and moved f0 by 0.03% at tt. The row allows 3%, so the run takes
+* reltol 5e-4: against 1e-4 it halved the CPU and moved f0 by -0.025% at tt,
+* +0.087% at ss_cold and +0.002% at ff_hot, with the same code and 32 clear
+* cycles. Q, which no row takes from this bench, read 16.99 against 19.78 at
+* ff_hot, so the Q that it prints is not the filter's. At 1e-3 the run at
+* ff_hot counted 31 clear cycles, so that is too loose.
+.option bypass=1 reltol=5e-4
 
 * supply ramp, then the clock through 50 ohm
 vdd vdd 0 pwl(0 0 {ramp} {{vdd}})

@@ -3,6 +3,11 @@ CHIBIQ tone at f0
 
 * 0.38 V peak differential input, about 0.8 Vpp differential out at the nominal +0.5 dB
 .param ampl=0.38
+
+* At reltol 5e-4 the run took half the CPU of one at the sign-off's 1e-4 at tt, the gain read -0.0674 dB
+* against -0.0696 dB and the margins 2.915 and 9.981 ns against 3.531 and 10.257 ns (3.79 ns for
+* integrate at 5e-5): the looser solver reads the settling later, so the margins err low.
+.option reltol=5e-4
 .include $ROOT/ip/integ1.spice
 .include $ROOT/ip/integ2.spice
 .include $ROOT/ip/chibiq.spice

@@ -9,10 +9,12 @@ from pathlib import Path
 from chibiq.sim import SPICEINIT, SimError, log_error, ringing_deck, ringing_fit
 
 # Every run of the trim range is the same circuit up to the code on the TRIM pins. The start is
-# simulated once at code 16 and stopped one clock period before CLR falls, the process is forked
+# simulated once at code 16 and stopped half a clock period before CLR falls, the process is forked
 # once a code, and each copy sets its own code on the pins and runs on, so that the code is applied
-# while CLR is high, as at power-up.
-SWITCH_S = 0.4e-6
+# while CLR is high, as at power-up. Against a switch one period before CLR falls, codes 0, 15, 16, 17
+# and 31 at tt moved f0 by -0.0028% to +0.0026% (a switch 10 ns before: -0.0018% to +0.0027%), the
+# size of the moves between a forked and a whole run, for 5% less CPU.
+SWITCH_S = 0.45e-6
 START_CODE = 16
 LIBRARY = "libngspice.so"
 

@@ -17,7 +17,7 @@ D_CENTRE_FF = 5696.6
 LSB_FRACTION = UNIT_FF / D_CENTRE_FF
 
 # below the smallest f0 step between adjacent codes at tt (step_min_pct 0.1798% in the clean-clone run of
-# b435f70, 0.1825% in that of ab77bf5, and steps move by up to 0.004% between runs), so a code within half
+# b435f70, 0.1821% in that of fd9ab2b, and steps move by up to 0.004% between runs), so a code within half
 # of it from the target is the nearest and needs no neighbour run
 SMALLEST_STEP_PCT = 0.17
 

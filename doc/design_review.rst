@@ -57,7 +57,7 @@ gives the failing case, its severity, the fix taken and the test or run that cov
      - The budget and the model use k' = (Ch + C_X)/D, with C_X from the OTA operating point.
      - ``model_f0`` row from the ``model`` bench at tt, where the model takes C_X from the OTA's own
        run and C scaled by the drawn slice's charge gain (-0.0278% against the transistors in the
-       clean-clone run of b435f70); ``tests/test_model.py`` compares the model at A0 = 100 and 316 with
+       clean-clone run of fd9ab2b); ``tests/test_model.py`` compares the model at A0 = 100 and 316 with
        equation 5 of the first reference and the plan's pole equation.
    * - DR5
      - With a 40 dB floor on A0 the trim point and a held point could differ by 0.26% of f0, and a
@@ -149,13 +149,17 @@ gives the failing case, its severity, the fix taken and the test or run that cov
        within 0.0020% and Q within 0.018 of 12 samples from the next period at the three corners, tt's
        held points and trim codes 0 to 18. The extracted slice's fingers
        merge into the schematic's 151 MOSFETs. The trim at 27 C and 1.8 V runs once a process instead
-       of once a held point, and so does tddrift's clock generator run at the trim point. The clock
+       of once a held point, and so does tddrift's clock generator run at the trim point; the ringing
+       bench at tt shares its run with the trim point and the model, and the clock generator bench its
+       runs with tddrift. The clock
        generator bench runs at a 100 ps maximum step, the offset averages four samples in a 1 us record
        and the tone starts at twice its amplitude in a 6 us record. The sign-off runs at reltol = 1e-4
        with KLU, which moved ringing f0 by at most 0.005% and Q by at most 0.012 from 5e-5 at tt,
        ss_cold and ff_hot, and the tone's margins by at most 0.35 ns; the offset runs at 1e-3 and the
-       power at 5e-4, both with device bypass. The trim range forks its 32 runs from one start
-       simulated to 0.4 us, with f0 within 0.0035% of whole runs at the codes checked, and the trim
+       power at 5e-4, both with device bypass, the power-up at 5e-4 with bypass (f0 within 0.09%
+       against its 3% row) and the tone at 5e-4 (margins 0.6 ns lower). The trim range forks its 32
+       runs from one start simulated to 0.45 us, with f0 within 0.0035% of whole runs at the codes
+       checked, and the trim
        measures a neighbouring code only where the first lies more than half a step from 2.5 MHz.
        Gear integration, a higher iteration limit, looser trtol, abstol and chgtol, device bypass in
        the ringing, reltol = 2e-4 in the trim range, four codes a trim-range record and a start from a

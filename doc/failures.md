@@ -1268,3 +1268,39 @@ ended at 5632 s, the last of the spec check, after 12 minutes in which only its 
 range took 11,365 s of CPU against 20,013 s, the trim and its shared runs 8381 s against 11,967 s, the
 offset 2638 s against 5565 s and the power 366 s against 1019 s. The planted faults took 321 s against
 211 s and integ1's sign-off 249 s against 174 s, with the same runs.
+
+## CI's time limit missed again, and runs shared or loosened where their rows allow
+
+CI stopped the tree that followed the run of b435f70 at its 120 minutes, inside the filter's sign-off,
+while that run took 6403 s on the machine it was made on. A ringing run at tt alone took 310 s of CPU on
+the machine of this change against 768 s on the machine of the run of 2084408, so the machines that run
+the project differ widely, and CI's was slower than the run's by more than the 13 minutes it left. The CPU of the sign-off was cut again, each cut measured at one
+corner beside the setting as it was (`signoff sim signoff/chibiq.toml BENCH --corner ...`, up to eight
+runs side by side on the 8 cores):
+
+| Change | Figures against the setting as it was | CPU |
+|---|---|---|
+| Ringing bench through the store of ringing runs | the same record at tt: f0 -0.2783%, Q 20.6227 | one run at tt less (the trim point's and the model's) |
+| Clock generator bench through a store of clock runs that tddrift shares | the same figures at tt; td_drift 0.0757 to 0.6681 ns at tt's four points | three clock generator runs less |
+| Power-up at reltol 5e-4 (it keeps its device bypass) | f0 -0.5426%, -0.2373%, -0.4315% against -0.5176%, -0.3247%, -0.4339% at tt, ss_cold, ff_hot; the same code and 32 clear cycles; Q at ff_hot 16.99 against 19.78 | 728 s at tt against 1574 s; 896 s and 756 s at ss_cold and ff_hot against 1474 s at ff_hot |
+| Tone at reltol 5e-4 | gain -0.0674 dB against -0.0696 dB, margins 2.915 and 9.981 ns against 3.531 and 10.257 ns | 747 s against 1457 s |
+| Trim range forked 0.45 us instead of 0.4 us, half a period before CLR falls | codes 0, 15, 16, 17 and 31 moved f0 by +0.0024%, +0.0026%, -0.0000%, -0.0017% and -0.0028% | a twentieth of each copy |
+
+No row judges the power-up's Q, and its f0 row allows 3%; the Q that the bench prints at 5e-4 is not the
+filter's, and the filter's Q comes from the ringing and trim benches at 1e-4. The tone's margins fall at the
+looser tolerance (3.79 ns at 5e-5, 3.53 ns at 1e-4, 2.92 ns at 5e-4), so the solver reads the settling
+later and the row's 1 ns is judged on the low side. A switch 10 ns before CLR falls moved the same codes by
+-0.0018% to +0.0027%, also within the moves between a forked and a whole run, but the half period was kept
+for its settling time.
+
+Tried and not kept: the power-up at reltol 1e-3 (430 to 480 s), whose run at ff_hot counted 31 clear
+cycles against 32, and whose f0 at ss_cold moved by +0.31%.
+
+The clean-clone run of fd9ab2b (README) passed in 4342 s wall and 31,582 s user CPU, its filter's sign-off
+in 4090 s and 31,135 s, on the machine of this change; the run of b435f70 was made on another machine, so
+the two are not a measure of the cuts alone. Against it the figures moved only where the table above says:
+the power-up's f0, the tone's gain and margins, and the trim range (largest step 0.2392% against 0.2418%,
+smallest 0.1821% against 0.1798%, ends -3.0717% and +3.0511% against -3.0741% and +3.054%). The trim range
+was the longest part of the spec check, from 13 to 65 minutes of it, because it starts behind the trim's
+12 points, the ringing and the tone, and its 10,516 s of CPU run six copies at a time; the power-up ran from
+33 to 63 minutes.

@@ -8,10 +8,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from chibiq import fit  # noqa: E402
 from chibiq.sim import RINGING_SAMPLES, RINGING_START_S, RINGING_STORE, SimError, shared_ringing  # noqa: E402
+from chibiq.trim import CODE_CENTRE  # noqa: E402
 
 # The deck is benches/ringing.sp at code 16. At tt it is the trim point's first run and the model's
 # transistor ringing, so whichever bench asks first runs it and the others read its record.
-CODE_CENTRE = 16
 
 
 def main():

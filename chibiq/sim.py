@@ -143,16 +143,11 @@ def measure_ringing(code, header, netlist, folder, options=None):
     return ringing_fit(folder, code)
 
 
-def measure_f0(code, header, netlist, folder, options=None):
-    """f0 in Hz from the ringing at one code."""
-    return measure_ringing(code, header, netlist, folder, options)["f0_hz"]
-
-
 def shared_ringing(code, header, netlist, store, options=None, wait=True):
     """f0 and Q of the ringing at one code, and its run folder, run once a deck in a store.
 
-    The trim point at tt and the model ask for the same ringing at code 16, so the first bench to
-    ask runs it and the other reads its fit. With wait=False a deck that
+    The ringing bench, the trim point and the model ask for the same ringing at code 16 at tt, so
+    the first bench to ask runs it and the others read its fit. With wait=False a deck that
     another bench holds or has done gives None for the fit.
     """
     text = ringing_deck(header, netlist, code, options)
